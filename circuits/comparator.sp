@@ -1,0 +1,89 @@
+* ==============================================================================
+* comparator.sp          cross-coupled double-tail comparator
+* ==============================================================================
+* Topology after the cross-coupled double-tail latch comparator of the survey
+* of dynamic comparators, section II.B. First-stage device names follow its
+* figure.
+
+.subckt comparator inp inn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd vss
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+* M3 is long so that it, not the input pair, sets the current. The pair then
+* runs at a low current density, close to weak inversion at every corner.
+XM3  tail  clkc vss  vss sg13_lv_nmos w=0.5u l=1.0u  as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* input pair: W/L of 40 for a low current density, area for the offset
+XM1  n1    inp  tail vss sg13_lv_nmos w=16.0u l=0.4u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XM2  p1    inn  tail vss sg13_lv_nmos w=16.0u l=0.4u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* cross-coupled cascodes, minimum length: the slower node quenches when
+* its cascode turns off
+XM21 intn  intp n1   vss sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM22 intp  intn p1   vss sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* precharge of intp, intn and the inner nodes while clkc is low, small
+* because the reset half period is long
+XM4  intp  clkc vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM5  intn  clkc vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM6  n1    clkc vdd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM7  p1    clkc vdd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+Xtrim intp intn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss offset_trim
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+* double-tail latch, tail on clkc_b. The tail is weak and long so that
+* the latch cannot pull outp and outn up past M13 and M14 until an int node
+* has fallen. A stronger tail fired the latch early, and its kickback
+* flipped the first stage and left a static current until reset.
+XM8  tail2 clkc_b vdd  vdd sg13_lv_pmos w=0.3u l=0.5u  as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM9  outp  outn   tail2 vdd sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+XM10 outn  outp   tail2 vdd sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+XM11 outp  outn   vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM12 outn  outp   vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* hold the outputs low until the int node of their side falls, wider than
+* the latch PMOS
+XM13 outp  intn   vss   vss sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM14 outn  intp   vss   vss sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* ------------------------------------------------------------------------------
+* Output SR latch
+* ------------------------------------------------------------------------------
+* Minimum inverters isolate outp and outn from the latch. Loaded directly,
+* they saw a gate load that followed the stored bit, which showed up as
+* about 2.5 mV of offset that depended on the previous decision.
+XMI1 set_n outp   vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMI2 set_n outp   vss   vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMI3 rst_n outn   vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMI4 rst_n outn   vss   vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+
+* NAND latch of minimum devices, q = NAND(set_n, qb). Benches start it with
+* .ic on q and qb, because the operating point can leave it midway.
+XMS1 q     set_n  vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS2 q     qb     vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS3 q     set_n  sn1   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS4 sn1   qb     vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS5 qb    rst_n  vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS6 qb    q      vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS7 qb    rst_n  sn2   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS8 sn2   q      vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* output driver for the controller input and its wire, dec = q
+XMD1 dec   qb     vdd   vdd sg13_lv_pmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMD2 dec   qb     vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+XCW1 intp  vss cparasitic c=2f
+XCW2 intn  vss cparasitic c=2f
+XCW3 n1    vss cparasitic c=0.5f
+XCW4 p1    vss cparasitic c=0.5f
+XCW5 tail  vss cparasitic c=1f
+XCW6 outp  vss cparasitic c=1f
+XCW7 outn  vss cparasitic c=1f
+XCW8 q     vss cparasitic c=0.5f
+XCW9 qb    vss cparasitic c=0.5f
+
+.ends comparator
