@@ -1,0 +1,210 @@
+hold droop and switch stress of the sampling front end
+* ==============================================================================
+* hold_droop.sp          hold droop and sampling switch stress
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+
+.param rsrc=100 rlogic=500 tedge=1n
+
+Vdd   vdd_s  0  {vdd}
+Rdd   vdd_s  vdd  1
+Vref  vref_s 0  {vref}
+Rref  vref_s vref 10
+Vss   vss    0  0
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+
+* The first sample leaves topp at 0 V. The input reverses while the switch is
+* open, so the second sample opens at full stress (topp 0 V, vinp 1.0 V), and
+* the input reverses again for the measured hold.
+
+.param t1=10n tsmp=770n thold=3850n tstep=20n
+.param t2={t1 + tsmp + thold}
+.param t3={t2 + tsmp}
+.param tend={t3 + thold}
+
+Vinp  vinp_s 0 pwl(0 0  {t1+tsmp+tstep} 0  {t1+tsmp+tstep+tedge} {vref}
++                  {t3+tstep} {vref}  {t3+tstep+tedge} 0)
+Vinn  vinn_s 0 pwl(0 {vref}  {t1+tsmp+tstep} {vref}  {t1+tsmp+tstep+tedge} 0
++                  {t3+tstep} 0  {t3+tstep+tedge} {vref})
+Rinp  vinp_s vinp {rsrc}
+Rinn  vinn_s vinn {rsrc}
+
+* ------------------------------------------------------------------------------
+* Controller lines
+* ------------------------------------------------------------------------------
+
+Vsmp  smp_s 0 pwl(0 0  {t1} 0  {t1+tedge} {vdd}  {t1+tsmp} {vdd}  {t1+tsmp+tedge} 0
++                 {t2} 0  {t2+tedge} {vdd}  {t3} {vdd}  {t3+tedge} 0)
+Rsmp  smp_s smp {rlogic}
+Rcal  vss cal {rlogic}
+Rrst  vss topreset {rlogic}
+
+* sampling code: dn = 512, dp = 511
+Rhi   vdd dhi {rlogic}
+Rlo   vss dlo {rlogic}
+
+* ------------------------------------------------------------------------------
+* Front end
+* ------------------------------------------------------------------------------
+
+Xsw   vinp vinn topp topn smp cal topreset vdd vss sample_switch
+Xdac  topp topn dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi
++     dhi dlo dlo dlo dlo dlo dlo dlo dlo dlo vref vdd vss cdac
+
+* comparator input pair gates
+Xcmpp topp vss cparasitic c=5f
+Xcmpn topn vss cparasitic c=5f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.save v(vinp) v(vinn) v(topp) v(topn) v(smp) v(cal) v(topreset) v(vdd) v(vss)
++ v(xsw.smpb) v(xsw.park) v(xsw.park1) v(xsw.midp) v(xsw.midn) v(xsw.cal1) v(xsw.rst1)
++ v(xsw.xp.g) v(xsw.xp.gs) v(xsw.xp.wp) v(xsw.xp.s1) v(xsw.xp.s2)
++ v(xsw.xp.cbt) v(xsw.xp.cbb) v(xsw.xp.pg) v(xsw.xp.pg2) v(xsw.xp.gx) v(xsw.xp.gsx)
++ v(xsw.xn.g) v(xsw.xn.gs) v(xsw.xn.wp) v(xsw.xn.s1) v(xsw.xn.s2)
++ v(xsw.xn.cbt) v(xsw.xn.cbb) v(xsw.xn.pg) v(xsw.xn.pg2) v(xsw.xn.gx) v(xsw.xn.gsx)
+
+.tran 0.1n {tend} 0 2n
+
+.control
+run
+
+* ------------------------------------------------------------------------------
+* Sampled values and droop
+* ------------------------------------------------------------------------------
+
+* measure times follow t1, t2 and t3 above
+let lsb = 1.953e-3
+let diff = v(topp) - v(topn)
+meas tran first_start find diff at=795n
+meas tran first_end   find diff at=4625n
+meas tran hold_start  find diff at=5415n
+meas tran hold_end    find diff at=9249n
+let track_diff = v(topp) - v(vinp)
+let track_diff_n = v(topn) - v(vinn)
+meas tran track_err   find track_diff at=5395n
+meas tran track_err_n find track_diff_n at=5395n
+let droop = abs(hold_end - hold_start) / lsb
+let droop_reverse = abs(first_end - first_start) / lsb
+
+* The falling plate (topn) settles slower than the rising one, so the
+* tracking figure takes the worse of the two.
+let track = abs(track_err) / lsb
+if abs(track_err_n) > abs(track_err)
+  let track = abs(track_err_n) / lsb
+end
+
+* ------------------------------------------------------------------------------
+* Terminal pair stress
+* ------------------------------------------------------------------------------
+
+* Drain, gate, source and bulk of every sample_switch device, in order. The
+* lists follow circuits/sample_switch.sp and must change with it.
+set sd = ( vinp xsw.midp xsw.midp xsw.xp.s1 xsw.xp.s2 vinp xsw.xp.wp xsw.xp.cbt xsw.xp.cbb vinp xsw.xp.g xsw.xp.pg xsw.xp.pg xsw.xp.pg xsw.xp.gs xsw.xp.pg2 xsw.xp.pg2 xsw.xp.pg2 xsw.xp.pg2 xsw.xp.g xsw.xp.gx xsw.xp.gs xsw.xp.gsx )
+set sg = ( xsw.xp.g xsw.park xsw.xp.gs xsw.xp.gs xsw.xp.gs xsw.xp.g xsw.smpb xsw.xp.g xsw.smpb xsw.xp.g xsw.xp.pg xsw.xp.g smp xsw.xp.g xsw.xp.pg2 xsw.xp.gs xsw.xp.g xsw.xp.gs cal vdd xsw.smpb vdd xsw.park )
+set ss = ( xsw.midp vss xsw.xp.s1 xsw.xp.s2 topp xsw.xp.wp vss vdd vss xsw.xp.cbb xsw.xp.cbt xsw.xp.cbt xsw.xp.cbb xsw.xp.cbb xsw.xp.cbt xsw.xp.cbt xsw.xp.cbb xsw.xp.cbb vss xsw.xp.gx vss xsw.xp.gsx vss )
+set sb = ( xsw.xp.wp vss xsw.xp.wp xsw.xp.wp xsw.xp.wp xsw.xp.wp vss xsw.xp.cbt vss xsw.xp.cbb xsw.xp.cbt xsw.xp.cbt vss xsw.xp.cbb xsw.xp.cbt xsw.xp.cbt xsw.xp.cbb xsw.xp.cbb vss xsw.xp.wp vss xsw.xp.wp vss )
+set nd = ( vinn xsw.midn xsw.midn xsw.xn.s1 xsw.xn.s2 vinn xsw.xn.wp xsw.xn.cbt xsw.xn.cbb vinn xsw.xn.g xsw.xn.pg xsw.xn.pg xsw.xn.pg xsw.xn.gs xsw.xn.pg2 xsw.xn.pg2 xsw.xn.pg2 xsw.xn.pg2 xsw.xn.g xsw.xn.gx xsw.xn.gs xsw.xn.gsx )
+set ng = ( xsw.xn.g xsw.park xsw.xn.gs xsw.xn.gs xsw.xn.gs xsw.xn.g xsw.smpb xsw.xn.g xsw.smpb xsw.xn.g xsw.xn.pg xsw.xn.g smp xsw.xn.g xsw.xn.pg2 xsw.xn.gs xsw.xn.g xsw.xn.gs cal vdd xsw.smpb vdd xsw.park )
+set ns = ( xsw.midn vss xsw.xn.s1 xsw.xn.s2 topn xsw.xn.wp vss vdd vss xsw.xn.cbb xsw.xn.cbt xsw.xn.cbt xsw.xn.cbb xsw.xn.cbb xsw.xn.cbt xsw.xn.cbt xsw.xn.cbb xsw.xn.cbb vss xsw.xn.gx vss xsw.xn.gsx vss )
+set nb = ( xsw.xn.wp vss xsw.xn.wp xsw.xn.wp xsw.xn.wp xsw.xn.wp vss xsw.xn.cbt vss xsw.xn.cbb xsw.xn.cbt xsw.xn.cbt vss xsw.xn.cbb xsw.xn.cbt xsw.xn.cbt xsw.xn.cbb xsw.xn.cbb vss xsw.xn.wp vss xsw.xn.wp vss )
+set cd = ( xsw.smpb xsw.smpb xsw.park xsw.park xsw.park1 xsw.park xsw.midp xsw.cal1 xsw.midn xsw.rst1 )
+set cg = ( smp smp smp cal smp cal cal cal topreset topreset )
+set cs = ( vss vdd vss vss vdd xsw.park1 xsw.cal1 xsw.midn xsw.rst1 vss )
+set cb = ( vss vdd vss vss vdd vdd vss vss vss vss )
+
+let worst = 0
+let devices = 0
+
+let i = 1
+repeat 23
+  set t = ( $sd[$&i] $sg[$&i] $ss[$&i] $sb[$&i] )
+  let j = 1
+  repeat 3
+    let k = j + 1
+    repeat 4
+      if k <= 4
+        let s = vecmax(abs(v($t[$&j]) - v($t[$&k])))
+        if s > worst
+          let worst = s
+          set worst_pair = ( $t[$&j] $t[$&k] )
+        end
+      end
+      let k = k + 1
+    end
+    let j = j + 1
+  end
+  set t = ( $nd[$&i] $ng[$&i] $ns[$&i] $nb[$&i] )
+  let j = 1
+  repeat 3
+    let k = j + 1
+    repeat 4
+      if k <= 4
+        let s = vecmax(abs(v($t[$&j]) - v($t[$&k])))
+        if s > worst
+          let worst = s
+          set worst_pair = ( $t[$&j] $t[$&k] )
+        end
+      end
+      let k = k + 1
+    end
+    let j = j + 1
+  end
+  let devices = devices + 2
+  let i = i + 1
+end
+
+let i = 1
+repeat 10
+  set t = ( $cd[$&i] $cg[$&i] $cs[$&i] $cb[$&i] )
+  let j = 1
+  repeat 3
+    let k = j + 1
+    repeat 4
+      if k <= 4
+        let s = vecmax(abs(v($t[$&j]) - v($t[$&k])))
+        if s > worst
+          let worst = s
+          set worst_pair = ( $t[$&j] $t[$&k] )
+        end
+      end
+      let k = k + 1
+    end
+    let j = j + 1
+  end
+  let devices = devices + 1
+  let i = i + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+* Voltage limit of the thin-oxide devices, SG13G2 Process Specification,
+* section 2.1 NMOS and section 2.2 PMOS (VGS at most 1.65 V at 125 C).
+let vlimit = 1.65
+
+echo "devices_checked = $&devices"
+echo "stress_v = $&worst"
+echo "worst pair: $worst_pair"
+echo "sampled_low_v = $&first_start"
+echo "sampled_high_v = $&hold_start"
+
+* A droop is printed only if both samples reached full scale and no device
+* was overstressed.
+if (worst <= vlimit) & (hold_start > 0.9) & (first_start < -0.9)
+  echo "droop_lsb = $&droop"
+  echo "droop_reverse_lsb = $&droop_reverse"
+  echo "track_error_lsb = $&track"
+end
+.endc
+
+.end
