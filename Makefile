@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile               build, benches and sign-off of andcal-sar
+# ==============================================================================
+
+SIGNOFF  := signoff
+CONFIG   := signoff/sar.toml
+PYTHON   := python3
+JOBS     ?= 8
+
+.PHONY: all build typ corners mc layout extract model-check sndr datasheet unit test clean
+
+all: build
+
+include mk/controller.mk
+include mk/drift.mk
+
+build: cosim gates
+
+# ------------------------------------------------------------------------------
+# Benches of the specification
+# ------------------------------------------------------------------------------
+
+typ: build
+	$(SIGNOFF) sim $(CONFIG) dc_codes --corner tt -j $(JOBS)
+
+corners: build
+	$(SIGNOFF) sim $(CONFIG) dc_codes --corner tt,ss_cold,ff_hot -j $(JOBS)
+
+# The comparator is not drawn yet, so this runs its schematic.
+mc: build
+	$(SIGNOFF) sim $(CONFIG) cal_offset --samples 20 -j $(JOBS)
+
+layout extract model-check sndr datasheet:
+	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
+	@exit 1
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: build unit
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

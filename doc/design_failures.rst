@@ -1,0 +1,157 @@
+.. =============================================================================
+.. design_failures.rst    design failures met and their fixes
+.. =============================================================================
+
+=====================================
+andcal-sar design failures
+=====================================
+
+Each entry gives what failed, its cause and the fix. The circuits carry the
+fix, and the bench named in the entry shows it.
+
+1. Sampling switches
+====================
+
+1.1 Long switches leaked more
+-----------------------------
+
+The plan made the sampling, cal and reset switches long-channel against
+leakage at ff_hot. In this kit the long lv devices have the lower threshold
+(0.20 V for a 10 x 10 um device against 0.50 V at 0.13 um), so a 0.3 um wide
+switch with 1 V across it and VGS = 0 leaked 1.75 nA at L = 0.13 um, 17 nA at
+0.5 um and 12 nA at 2 um. The switches are minimum-length devices in series
+instead.
+
+1.2 Floating stack nodes leaked the plate
+------------------------------------------
+
+With plain series stacks, the falling gate kicked the inner nodes about 0.2 V
+below vss, and they leaked the plate for microseconds after the switch
+opened. This cost 1.0 LSB of droop even at tt. The node between the first and
+second device of each sampling stack is now pulled to vss in hold, which
+brought the droop at tt to 0.09 LSB (hold_droop).
+
+1.3 Boosted gate against a grounded bulk
+----------------------------------------
+
+With the switch's bulk at vss, the boosted gate reached vin + vdd (2.3 V)
+above the bulk. The switch and the devices whose gate sees the boosted node
+sit in isolated p-wells, and the switch's well follows vin while sampling.
+
+1.4 Cal switch leakage counted twice
+-------------------------------------
+
+With the cal switch between the plates, its leakage (0.29 nA at ff_hot) left
+one plate and reached the other, so it counted twice in the difference and
+made about half of the 0.94 LSB droop at ff_hot. Each plate now reaches the
+rest of the cell only through its own stack to a middle node that is held at
+vss in hold. The cal switch joins the middle nodes and the reset pulls one of
+them to vss, so their leakage never reaches a plate. The droop at ff_hot fell
+to 0.19 LSB (hold_droop, attempt 2 in doc/attempts).
+
+1.5 Two boost loops starved each other
+--------------------------------------
+
+When the plate stack got a boosted gate of its own, both boost loops started
+on smp and pulled their gate nodes onto the boot capacitor together, which
+lifted its bottom plate to 0.84 V before either switch was on. The stack's
+loop now starts from the input switch's boosted gate.
+
+1.6 Plate voltage in the held state depends on the time step
+------------------------------------------------------------
+
+Each cap_cmim unit carries 55 mOhm in series, and about 2000 of them hang on
+each plate. The held plate voltage then drifts with the time step and the
+integration method (at ss_cold, +0.32 mV with gear at 2 ns, -0.65 mV with
+trap) while only 17 pA leaves the plate. A scratch copy of the array with
+plain capacitors read 0.27 LSB of droop at ff_hot where the bench reads 0.19
+LSB. This error of about 0.1 LSB stays in every bench that measures a held
+plate, and the droop row keeps its margin against it.
+
+2. Comparator
+=============
+
+2.1 Trim units drawn as one multi-finger device
+-----------------------------------------------
+
+A trim bit first used one device of 2^k fingers. The kit's model reads it
+about 9 % low against 2^k single units, which broke the step at the 31/32
+carry. Each bit repeats the unit instead, which also gives every unit its own
+mismatch draw.
+
+2.2 Latch load on the second stage
+----------------------------------
+
+The SR latch first loaded outp and outn directly. Its gate load followed the
+stored bit and gave the comparator hysteresis. Inverters now isolate the
+second stage from the latch.
+
+2.3 Latch fired before the first stage moved
+--------------------------------------------
+
+The pull-downs that hold outp and outn low until their int node falls were
+weaker than the latch's PMOS, so dec stuck. They are now 1 um wide, and the
+latch tail is weaker.
+
+2.4 Latch kickback flipped the first stage
+------------------------------------------
+
+Kickback from the latch flipped the first stage after the decision, which
+left 4.7 uA flowing until reset and 914 fJ a comparison. The latch tail is
+now 0.3/0.5 um, and decision_time prints no figure if the first stage ends on
+the side opposite to dec.
+
+2.5 Trim bit lines bounced
+--------------------------
+
+With one minimum driver for every bit line, the wide bit lines bounced as
+the units' channel charge returned, and the step at the 31/32 carry came out
+negative (about -0.6 mV). Bits 3 to 5 have drivers 2, 4 and 8 times wider.
+Wider drivers on every bit leaked about 0.5 uA at ff_hot, so only these
+three grew.
+
+2.6 Noise bench could not hold the int nodes
+--------------------------------------------
+
+Holding intP and intN at their integration voltages with 1e9 H inductors
+stopped the transient with 'timestep too small'. A noiseless slow feedback
+loop (a transconductance into a 1 F low-pass) holds them instead. The .noise
+analysis also stored nothing after the transient's save list, which a
+`delete all` before it cured.
+
+3. Controller
+=============
+
+3.1 A missing co-simulation library passed
+------------------------------------------
+
+d_cosim only prints a message when it cannot load its library, and ngspice
+then ends without error with every controller output at 0. `make cosim` now
+writes build/cosim/sar_ctrl_cosim.model after the library has built, and the
+subcircuit includes it, so an unbuilt controller stops ngspice at parse time.
+
+3.2 Gate-level run stopped at a clock edge
+------------------------------------------
+
+The gate-level power run stopped with 'timestep too small' at 2.1 us, on a
+clock edge, with a maximum step of 5 or 10 ns. It runs with 2 ns.
+
+4. Benches
+==========
+
+4.1 Undefined controller outputs at time zero
+---------------------------------------------
+
+The d_cosim outputs start undefined, at half the supply, until the
+controller's first evaluation. A measure of the first rising edge of cal_done
+found this start at 1.5 ns, so dc_codes would have seen a calibration that
+never ran. The measures now count edges from the third clock period on.
+
+4.2 Tracking loop stopped the simulator
+---------------------------------------
+
+The cal_offset loop first switched its current with a comparison on dec,
+a step in a behavioural source. One sample at ff_hot stopped with 'timestep
+too small' while the comparator sat at its trip point. The current is now
+linear in v(dec), which is a full-swing logic level anyway, and the same
+sample runs through.

@@ -1,0 +1,154 @@
+.. =============================================================================
+.. design_review.rst      findings of the plan review and their cover
+.. =============================================================================
+
+=====================================
+andcal-sar design review findings
+=====================================
+
+1. Findings
+===========
+
+The plan was read against the specification before any circuit existed, by
+readers who had no part in writing it. Each finding below gave a concrete
+failing case. The table lists the case, its severity, the fix that the plan
+took, and the bench or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Noise integrated over the 192 ns evaluation half period reads 8 to 14
+       times low, because the preamplifier integrates only for Tint (1 to 3 ns).
+     - high
+     - The .noise density is integrated over 1/(2 Tint), with Tint from a
+       transient at the same corner.
+     - comparator_noise prints tint_ns beside input_noise_mv. ngspice
+       integrates the density, checked against a direct integration, a
+       pulse-weighted estimate and a hand estimate (noise crossing record).
+   * - R2
+     - With the input pair in moderate inversion the trim step at ff_hot is 2.5
+       to 2.9 mV, so a binary search leaves more than the 2.5 mV residual.
+     - high
+     - Input pair in weak inversion at every corner, untrimmed sigma 5.5 mV or
+       less, range at least 23 mV at ss_cold, step at most 1.2 mV at ff_hot.
+       The trim stays 6 bits wide.
+     - cal_offset over 20 samples at each corner.
+   * - R3
+     - Eight equal codes (a comparator that never fires, or a d_cosim library
+       that failed to load) fit a flat line with zero residual.
+     - high
+     - The figure is printed only if cal_done rose, 8 valid pulses came, the
+       codes strictly increase and the slope is within 10 % of 512 codes/V.
+     - dc_codes; tests of the measurement with flat, falling and seven codes.
+   * - R4
+     - Top-plate parasitics scale the DAC steps and not the input, 4.6 to 9 LSB
+       at 0.9 V, and they sit inside the MOS models.
+     - high
+     - The model takes the attenuation from a transistor DAC step.
+     - model_check, not built yet (listed in signoff/pending).
+   * - R5
+     - One supply for comparator and clock buffer counts the controller's
+       clock load, about 200 fJ at ff_hot.
+     - high
+     - The comparator has its own supply source and the charge into clkc and
+       clkc_b is added. The buffer's energy belongs to total power.
+     - comparator_energy; power.
+   * - R6
+     - A .control bisection recalibrates at every step, and a long gate-level
+       run costs many times a dc_codes run.
+     - high
+     - cal_offset is one transient a sample with a bench-side tracking loop.
+       The power runs stop after calibration and two conversions.
+     - cal_offset; power; CI wall time in the README.
+   * - R7
+     - The drawn core would get no DRC or LVS in a configuration of kind
+       models.
+     - high
+     - The comparator gets its own configuration of kind analog once drawn.
+     - Not built yet (listed in signoff/pending).
+   * - R8
+     - dec changes at most once for a steady 1 mV input, so the measure can
+       find no edge.
+     - medium
+     - The input alternates between +1 mV and -1 mV after a large first input,
+       and every decision is timed from the clkc edge.
+     - decision_time.
+   * - R9
+     - With the conversion rule, calibration walks the trim away from the
+       offset and leaves about 53 mV.
+     - medium
+     - In calibration a high decision clears the trial bit.
+     - cal_offset rows at typical with +10 mV and -10 mV planted at the input.
+   * - R10
+     - With both inputs at 0 V during calibration the pair is off and the trim
+       ends at 0 or 63.
+     - medium
+     - Calibration resets the top plates to vss and lifts them to about vref/2
+       with the MSB capacitors.
+     - dc_codes rows at typical with both inputs held at 0 V and at 1.0 V
+       through calibration.
+   * - R11
+     - Two minimum-length switches and the cal switch leak 0.65 to 0.85 LSB of
+       droop at ff_hot.
+     - medium
+     - Sampling, cal and reset switches are long-channel and sized against
+       leakage at ff_hot.
+     - hold_droop with the input stepped to the opposite extreme.
+   * - R12
+     - A full 2 Vpp tone clips through the top-plate attenuation (43.6 dB at
+       2 % parasitic).
+     - medium
+     - The parasitic stays below 2 % of the array, and the tone is at -1 dBFS
+       of the measured range.
+     - gain_error in dc_codes; model_sndr, not built yet.
+   * - R13
+     - A 1.14 x 1.14 um unit is below the minimum MIM area of 1.30 um2.
+     - low
+     - 1.15 x 1.15 um units.
+     - The unit size in cdac.sp; DRC once the array is drawn.
+   * - R14
+     - kT/C at ff_hot is about 74 uV, and a conversion has 10 comparisons, not
+       13.
+     - low
+     - Corrected in the plan.
+     - None needed.
+
+2. Cases of the second reading
+==============================
+
+The second reading of the plan raised two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim is set at a cold power-up and the die then warms to 125 C
+       without a reset. The trim voltage scales with absolute temperature
+       while the pair's mismatch does not. The plan's estimate was about
+       7 mV; `make drift` found 3.18 mV in the worst of ten samples.
+     - medium
+     - The README asks for a reset pulse on rst_n after a temperature change
+       of more than 50 C since cal_done.
+     - `make drift` and the temperature drift record (outside CI). One of
+       its ten samples still comes from an earlier run (signoff/pending).
+   * - S2
+     - At 1.32 V, a sample that follows a 0 V sample at 1.0 V input drives the
+       boosted gate to about 2.3 V above a plate still near 0 V.
+     - high
+     - The boosted gate rises slowly enough for the plate to follow, and every
+       switch device stays within the kit's voltage limit.
+     - hold_droop runs the reversal and prints no droop if a limit is
+       exceeded.
