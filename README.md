@@ -44,7 +44,7 @@ The comparator's first stage stops the slower node at its quenching point. The p
 
 ## 3. Results
 
-Every figure below is from the schematics (no layout is drawn yet) and comes from the whole sign-off run of CI (`make test`, which runs `signoff run signoff/sar.toml -j 8`) on a clean clone of main, 2026-12-25, seeds 1 to 20 for the mismatch samples. It was run twice that day, before and after the calibration and valid times were renamed by their unit, with the same figures. Its verdict was SIGNOFF OPEN, with dc_codes_typ met and the open rows those in signoff/pending.
+Every figure below is from the schematics (no layout is drawn yet) and comes from the whole sign-off run of CI (`make test`, which runs `signoff run signoff/sar.toml -j 8`) on a clean clone of main, 2026-12-25, seeds 1 to 20 for the mismatch samples. Each clean-clone run of that day gave the same figures; the last was on the commit that added the design review and this README. Its verdict was SIGNOFF OPEN, with dc_codes_typ met and the open rows those in signoff/pending.
 
 | Row | Limit | Worst figure | Corners | Run |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below is from the schematics (no layout is drawn yet) and comes fro
 
 The real-number model, its SNDR and agreement rows, the controller's own bench, reset test and OpenROAD flow, and the drawn comparator are not built yet and stand in signoff/pending.
 
-Wall times of those runs on this machine, eight runs at a time and one thread a run: the whole CI run 30 and 35 minutes, dc_codes 7 minutes at tt, power 16 minutes (the gate-level controller run dominates), cal_offset 2 minutes a sample, the comparator and droop benches 12 to 30 seconds.
+Wall times of those runs on this machine, eight runs at a time and one thread a run: the whole CI run 30 to 40 minutes, dc_codes 7 to 10 minutes at tt, power 16 to 20 minutes (the gate-level controller run dominates), cal_offset 2 minutes a sample, the comparator and droop benches 12 to 30 seconds.
 
 ## 4. Use
 
