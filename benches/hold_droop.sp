@@ -121,50 +121,18 @@ set cg = ( smp smp smp cal smp cal cal cal topreset topreset )
 set cs = ( vss vdd vss vss vdd xsw.park1 xsw.cal1 xsw.midn xsw.rst1 vss )
 set cb = ( vss vdd vss vss vdd vdd vss vss vss vss )
 
+* One list of every device: the P switch, the N switch, then the shared ones.
+set dd = ( $sd $nd $cd )
+set dg = ( $sg $ng $cg )
+set ds = ( $ss $ns $cs )
+set db = ( $sb $nb $cb )
+
 let worst = 0
 let devices = 0
 
 let i = 1
-repeat 23
-  set t = ( $sd[$&i] $sg[$&i] $ss[$&i] $sb[$&i] )
-  let j = 1
-  repeat 3
-    let k = j + 1
-    repeat 4
-      if k <= 4
-        let s = vecmax(abs(v($t[$&j]) - v($t[$&k])))
-        if s > worst
-          let worst = s
-          set worst_pair = ( $t[$&j] $t[$&k] )
-        end
-      end
-      let k = k + 1
-    end
-    let j = j + 1
-  end
-  set t = ( $nd[$&i] $ng[$&i] $ns[$&i] $nb[$&i] )
-  let j = 1
-  repeat 3
-    let k = j + 1
-    repeat 4
-      if k <= 4
-        let s = vecmax(abs(v($t[$&j]) - v($t[$&k])))
-        if s > worst
-          let worst = s
-          set worst_pair = ( $t[$&j] $t[$&k] )
-        end
-      end
-      let k = k + 1
-    end
-    let j = j + 1
-  end
-  let devices = devices + 2
-  let i = i + 1
-end
-
-let i = 1
-repeat 10
-  set t = ( $cd[$&i] $cg[$&i] $cs[$&i] $cb[$&i] )
+repeat $#dd
+  set t = ( $dd[$&i] $dg[$&i] $ds[$&i] $db[$&i] )
   let j = 1
   repeat 3
     let k = j + 1
