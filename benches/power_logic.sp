@@ -20,8 +20,9 @@ rclk  clk_src clk 500
 vrst  rst_src 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rrst  rst_src rst_n 1k
 
-* seeded decision pattern (Python random.seed(11), 48 bits), each bit set
-* 40 ns after a falling clock edge as the comparator latch would
+* seeded decision pattern: 48 bits of random.randint(0, 1) after Python's
+* random.seed(11), each bit set 40 ns after a falling clock edge as the
+* comparator latch would
 vdec  dec_src 0 pwl(
 + 0 0  425n 0  426n {vdd}  1580n {vdd}  1581n 0  2350n 0
 + 2351n {vdd}  2735n {vdd}  2736n 0  3505n 0  3506n {vdd}  4275n {vdd}
