@@ -44,7 +44,7 @@ The comparator's first stage stops the slower node at its quenching point. The p
 
 ## 3. Results
 
-Every figure below is from the schematics (no layout is drawn yet) and comes from the whole sign-off run of CI (`make test`, which runs `signoff run signoff/sar.toml -j 8`) on a clean clone of main, 2026-12-25, seeds 1 to 20 for the mismatch samples. Each clean-clone run of that day gave the same figures; the last was on the commit that added the design review and this README. Its verdict was SIGNOFF OPEN, with dc_codes_typ met and the open rows those in signoff/pending.
+Every figure below is from the schematics (no layout is drawn yet) and comes from the whole sign-off run of CI (`make test`, which runs `signoff run signoff/sar.toml -j 8`) on a clean clone of main, 2026-12-25, seeds 1 to 20 for the mismatch samples. Each clean-clone run of that day gave the same figures, the last of them after the hold droop bench's stress loop was folded into one. Its verdict was SIGNOFF OPEN, with dc_codes_typ met and the open rows those in signoff/pending.
 
 | Row | Limit | Worst figure | Corners | Run |
 |---|---|---|---|---|
