@@ -4,6 +4,7 @@
 
 SIGNOFF  := signoff
 CONFIG   := signoff/sar.toml
+CONFIGS  := signoff/sar.toml signoff/comparator.toml
 PYTHON   := python3
 JOBS     ?= 8
 
@@ -42,9 +43,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test: build unit
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
