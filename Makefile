@@ -14,6 +14,7 @@ all: build
 
 include mk/controller.mk
 include mk/drift.mk
+include mk/rules.mk
 
 build: cosim gates
 

@@ -1,0 +1,12 @@
+# ==============================================================================
+# rules.mk               LU.b and wide-metal spacing of the comparator layout
+# ==============================================================================
+
+RULES_GDS     ?= build/layout/comparator.gds
+RULES_REPORT  ?= build/layout/comparator_rules.lyrdb
+
+.PHONY: rules
+
+# Reads the GDS as it stands and does not redraw it first.
+rules:
+	$(PYTHON) scripts/check_rules.py $(RULES_GDS) --report $(RULES_REPORT)
