@@ -37,7 +37,10 @@ Xtrim intp intn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss offset_trim
 * the latch cannot pull outp and outn up past M13 and M14 until an int node
 * has fallen. A stronger tail fired the latch early, and its kickback
 * flipped the first stage and left a static current until reset.
-XM8  tail2 clkc_b vdd  vdd sg13_lv_pmos w=0.3u l=0.5u  as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* Until the int nodes fall, the tail current runs straight through M13 and
+* M14 to vss. At 0.3/0.5 um that crowbar was 95 fC a comparison at ff_hot,
+* a fifth of the energy, so the tail is now narrower and longer.
+XM8  tail2 clkc_b vdd  vdd sg13_lv_pmos w=0.15u l=1.0u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XM9  outp  outn   tail2 vdd sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
 XM10 outn  outp   tail2 vdd sg13_lv_pmos w=0.4u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
 XM11 outp  outn   vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u

@@ -9,8 +9,11 @@ from pathlib import Path
 BITS = 6
 UNIT = "w=0.15u l=0.36u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u"
 
-# driver NMOS width per bit in um; the PMOS is twice as wide
+# driver NMOS width per bit in um
 DRIVER_WIDTH = [0.15, 0.15, 0.15, 0.3, 0.6, 1.2]
+
+# pull-up stack width as a multiple of the pull-down width
+PULLUP_RATIO = 2
 
 RULE = "* " + "-" * 78
 
@@ -33,11 +36,15 @@ HEADER = """\
 
 DRIVER_NOTE = """\
 * bitk_n drives the intp units (low turns them on), bitk the intn units.
-* The channel charge of the units returns through the driver as the int
+* The channel charge of the units returns through the pull-down as the int
 * node falls. A shared minimum driver let the wide bit lines bounce, which
-* broke the 31/32 carry, so bits 3 to 5 have drivers 2, 4 and 8 times wider
-* and every bit from 2 up sees the same bounce per unit. Wider drivers
-* leaked about 0.5 uA at ff_hot, and longer ones leak more in this kit."""
+* broke the 31/32 carry, so bits 3 to 5 have pull-downs 2, 4 and 8 times
+* wider and every bit from 2 up sees the same bounce per unit.
+* Every pull-up is a stack of two PMOS at twice the pull-down width. Single
+* pull-ups let the trim draw 98 nA at ff_hot, 50 fJ a comparison, and the
+* stacks save about 26 fJ of it. Minimum stacks saved more but let the long
+* high lines dip as the int nodes fell, which widened the 31/32 carry step
+* at ff_hot to 1.47 mV. Longer devices leak more in this kit."""
 
 
 def mos(width):
@@ -50,13 +57,14 @@ def mos(width):
 def drivers():
     lines = [RULE, "* Bit line drivers", RULE, DRIVER_NOTE]
     for bit in range(BITS):
-        n_size, p_size = mos(DRIVER_WIDTH[bit]), mos(2 * DRIVER_WIDTH[bit])
-        lines += [
-            f"XMP{bit}a bit{bit}_n  trim{bit}   vdd vdd sg13_lv_pmos {p_size}",
-            f"XMN{bit}a bit{bit}_n  trim{bit}   vss vss sg13_lv_nmos {n_size}",
-            f"XMP{bit}b bit{bit}    bit{bit}_n  vdd vdd sg13_lv_pmos {p_size}",
-            f"XMN{bit}b bit{bit}    bit{bit}_n  vss vss sg13_lv_nmos {n_size}",
-        ]
+        n_size, p_size = mos(DRIVER_WIDTH[bit]), mos(PULLUP_RATIO * DRIVER_WIDTH[bit])
+        for stage, out, inp in (("a", f"bit{bit}_n", f"trim{bit}"), ("b", f"bit{bit}", f"bit{bit}_n")):
+            stack = f"pu{bit}{stage}"
+            lines += [
+                f"XMQ{bit}{stage} {stack:<7} {inp:<7} vdd vdd sg13_lv_pmos {p_size}",
+                f"XMP{bit}{stage} {out:<7} {inp:<7} {stack:<3} vdd sg13_lv_pmos {p_size}",
+                f"XMN{bit}{stage} {out:<7} {inp:<7} vss vss sg13_lv_nmos {n_size}",
+            ]
         if bit < BITS - 1:
             lines.append("")
     return lines
