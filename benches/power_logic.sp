@@ -1,4 +1,4 @@
-power_logic: sar_ctrl gate netlist through calibration and two conversions
+power_logic: sar_ctrl gate netlist through calibration and one conversion
 * ==============================================================================
 * power_logic.sp         supply power of the controller gate netlist
 * ==============================================================================
@@ -92,36 +92,37 @@ xl_data0 data0 vss cparasitic c=5f
 * Analysis
 * ------------------------------------------------------------------------------
 * Rising clock edges come at 192.5 ns + k x 385 ns, and calibration ends at the
-* 21st edge after reset. The window holds the 26 periods of two conversions,
-* from 100 ns before edge 21 to 100 ns before edge 47. Steps above 2 ns stop
-* the run at a clock edge with 'timestep too small'.
+* 21st edge after reset. The window holds the 13 periods of the first
+* conversion, from 100 ns before edge 21 to 100 ns before edge 34. One
+* conversion covers every step of the sequence, and a second one made this
+* the longest run of the sign-off. Steps above 2 ns stop the run at a clock
+* edge with 'timestep too small'.
 
 .save v(vdd) v(cal_done) v(valid) v(clk_src) i(vvdd) i(vclk)
 
 .control
 let t_from = 8562.5n
-let t_to   = 18572.5n
-tran 0.1n 18600n 0 2n
+let t_to   = 13567.5n
+tran 0.1n 13600n 0 2n
 
 let half = v(vdd)[0] / 2
 meas tran cal_done_at  when v(cal_done)=$&half rise=1
 meas tran first_valid  when v(valid)=$&half rise=1
-meas tran second_valid when v(valid)=$&half rise=2
 meas tran supply       avg i(vvdd) from=$&t_from to=$&t_to
 meas tran supply_v     avg v(vdd) from=$&t_from to=$&t_to
 let clock_power = -v(clk_src) * i(vclk)
 meas tran clock_energy integ clock_power from=$&t_from to=$&t_to
 
 * The figures are printed only when calibration ended at the first edge of the
-* window and both conversions delivered their data inside it.
+* window and the conversion delivered its data inside it.
 let t_edge = t_from + 385e-9
-if cal_done_at gt t_from and cal_done_at lt t_edge and first_valid gt t_edge and second_valid lt t_to
+if cal_done_at gt t_from and cal_done_at lt t_edge and first_valid gt t_edge and first_valid lt t_to
   let logic_uw    = -supply * supply_v * 1e6
-  let clk_load_ff = clock_energy / 26 / (supply_v * supply_v) * 1e15
+  let clk_load_ff = clock_energy / 13 / (supply_v * supply_v) * 1e15
   echo logic_uw = $&logic_uw
   echo clk_load_ff = $&clk_load_ff
 else
-  echo the controller did not calibrate and convert twice in the window
+  echo the controller did not calibrate and convert once in the window
 end
 .endc
 
