@@ -80,6 +80,19 @@ meas tran clock_charge integ clock_in from=$&from to=$&to
 meas tran clock_b_charge integ clock_b_in from=$&from to=$&to
 
 * ------------------------------------------------------------------------------
+* Idle share of the core charge
+* ------------------------------------------------------------------------------
+* The core current settles within 100 ns of each clock edge, so its mean over
+* the last 90 ns of each half period is the idle current (leakage and static
+* paths), and the rest of the core charge is switched.
+let eval_from = from + 10n + 100n
+let eval_to = eval_from + 90n
+let reset_from = eval_from + 192.3n
+let reset_to = reset_from + 90n
+meas tran idle_eval avg core_in from=$&eval_from to=$&eval_to
+meas tran idle_reset avg core_in from=$&reset_from to=$&reset_to
+
+* ------------------------------------------------------------------------------
 * Decisions in the window
 * ------------------------------------------------------------------------------
 * dec must follow the input in every period, or no figure is printed.
@@ -103,6 +116,10 @@ if ok = 1
   echo "energy_fj = $&energy_fj"
   echo "core_fj = $&core_fj"
   echo "clock_pins_fj = $&clock_pins_fj"
+  let idle_fj = supply*(idle_eval + idle_reset)*192.3n*1e15
+  let switched_fj = core_fj - idle_fj
+  echo "idle_fj = $&idle_fj"
+  echo "switched_fj = $&switched_fj"
 end
 .endc
 
