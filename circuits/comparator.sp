@@ -76,17 +76,4 @@ XMS8 sn2   q      vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1
 XMD1 dec   qb     vdd   vdd sg13_lv_pmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMD2 dec   qb     vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XCW1 intp  vss cparasitic c=2f
-XCW2 intn  vss cparasitic c=2f
-XCW3 n1    vss cparasitic c=0.5f
-XCW4 p1    vss cparasitic c=0.5f
-XCW5 tail  vss cparasitic c=1f
-XCW6 outp  vss cparasitic c=1f
-XCW7 outn  vss cparasitic c=1f
-XCW8 q     vss cparasitic c=0.5f
-XCW9 qb    vss cparasitic c=0.5f
-
 .ends comparator
