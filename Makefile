@@ -15,8 +15,9 @@ all: build
 include mk/controller.mk
 include mk/drift.mk
 include mk/rules.mk
+include mk/layout.mk
 
-build: cosim gates
+build: cosim gates layout
 
 # ------------------------------------------------------------------------------
 # Benches of the specification
@@ -28,11 +29,10 @@ typ: build
 corners: build
 	$(SIGNOFF) sim $(CONFIG) dc_codes --corner tt,ss_cold,ff_hot -j $(JOBS)
 
-# The comparator is not drawn yet, so this runs its schematic.
 mc: build
 	$(SIGNOFF) sim $(CONFIG) cal_offset --samples 20 -j $(JOBS)
 
-layout extract model-check sndr datasheet:
+model-check sndr datasheet:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -227,16 +227,16 @@ HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
 
 LOGIC_N_TOP = 15.6    # second stage and output latch
 LOGIC_P_BOTTOM = 21.6
-LOGIC_TRACKS = ["p1", "intp", "dec", "outn", "outp", "qb", "q", "clkc_b", "set_n", "tail2", "clkc"]
+LOGIC_TRACKS = ["dec", "intp", "tail2", "outp", "outn", "q", "qb", "p1", "set_n", "clkc_b", "clkc"]
 LOGIC_SHARED = {"rst_n": "set_n", "intn": "intp", "n1": "p1"}
 
 QUAD_LOW_TOP = 26.2   # cross-coupled pair
 QUAD_HIGH_BOTTOM = 29.08
-QUAD_TRACKS = ["intp", "intn", "n1", "p1"]
+QUAD_TRACKS = ["p1", "intp", "intn", "n1"]
 
 INPUT_BOTTOM = 32.3  # input pair
 GATE_TRACKS = ["inp", "inn"]
-DRAIN_TRACKS = ["tail", "n1", "p1"]
+DRAIN_TRACKS = ["n1", "tail", "p1"]
 TAIL_BOTTOM = 36.45
 
 
@@ -381,7 +381,7 @@ ptap(half, -7.7, -0.2, VSS_TOP)
 
 UNIT_PITCH = 1.4
 PAIR_PITCH = 1.65
-ARRAY_INNER = -8.6
+ARRAY_INNER = -9.6
 ARRAY_BOTTOM = 25.6
 COLUMNS = 8
 ROW_BITS = [None, 3, 4, 4, 5, 5, 5, 5]
@@ -501,20 +501,23 @@ island(top, "nmos", 0.5, 0.13, 1, ["rail", "dec"], ["qb"], 0.5, LOGIC_N_TOP, 1, 
 # Core channels
 # ------------------------------------------------------------------------------
 # Links between channels run on Metal4 columns at these x (left net, mirrored
-# on the right).
+# on the right). Each clock runs down both sides, and only one of its two
+# columns carries the pin: a single column coupled about 0.3 fF more into the
+# int node on its own side than into the other.
 
 LINKS = {
     "intp":   (-5.6, ["logic", "quad"]),
     "p1":     (-5.0, ["logic", "quad", "drain"]),
     "inn":    (-4.2, ["gate"]),
-    "clkc_b": (-7.5, ["logic"]),
 }
-link_x = {}
+CLOCK_X = {"clkc": 7.5, "clkc_b": -7.0}
+link_x = []
 for net, (x, channels) in LINKS.items():
-    link_x[net] = (x, channels)
-    if net != "clkc_b":
-        link_x[mirrored(net)] = (-x, channels)
-link_x["clkc"] = (7.5, ["logic"])
+    link_x += [(net, x, channels), (mirrored(net), -x, channels)]
+for net, x in CLOCK_X.items():
+    link_x += [(net, x, ["logic"]), (net, -x, ["logic"])]
+pin_x = {net: x for net, x, channels in link_x if net in ("inp", "inn")}
+pin_x.update(CLOCK_X)
 
 spans = {}
 for channel, net, x, y in terminals:
@@ -525,7 +528,7 @@ for channel, net, x, y in terminals:
     vwire(top, "Metal2", x, y, target)
     via2(top, x, target)
     spans.setdefault((channel, net), []).append(x)
-for net, (x, channels) in link_x.items():
+for net, x, channels in link_x:
     for channel in channels:
         spans.setdefault((channel, net), []).append(x)
         via3(top, x, track_y(channel, net))
@@ -585,7 +588,7 @@ for bit in range(6):
 
 label("dec", "Metal2", 2.4, 0.1)
 for net in ("inp", "inn", "clkc", "clkc_b"):
-    label(net, "Metal4", link_x[net][0], TOP_EDGE - 0.1)
+    label(net, "Metal4", pin_x[net], TOP_EDGE - 0.1)
 label("vdd", "Metal1", driver_left + 0.5, VDD_DRIVER)
 label("vss", "Metal1", driver_left + 0.5, VSS_DRIVER)
 
