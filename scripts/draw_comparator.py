@@ -215,9 +215,9 @@ VDD_DRIVER = 9.8
 VSS_LOGIC = 13.8
 VDD_LOGIC = 23.5
 VSS_QUAD = 24.9
-VSS_INPUT = 30.35
-VSS_TOP = 37.7
-TOP_EDGE = 38.2
+VSS_INPUT = 30.8
+VSS_TOP = 38.45
+TOP_EDGE = 38.95
 
 N_TOP = 5.7           # driver band
 GATE_Y = 6.05
@@ -227,27 +227,27 @@ HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
 
 LOGIC_N_TOP = 15.6    # second stage and output latch
 LOGIC_P_BOTTOM = 21.6
-LOGIC_TRACKS = ["dec", "intp", "tail2", "outp", "outn", "q", "qb", "p1", "set_n", "clkc_b", "clkc"]
+LOGIC_TRACKS = ["p1", "intp", "dec", "outn", "outp", "qb", "q", "clkc_b", "set_n", "tail2", "clkc"]
 LOGIC_SHARED = {"rst_n": "set_n", "intn": "intp", "n1": "p1"}
 
 QUAD_LOW_TOP = 26.2   # cross-coupled pair
-QUAD_HIGH_BOTTOM = 29.08
+QUAD_HIGH_BOTTOM = 29.53
 QUAD_TRACKS = ["p1", "intp", "intn", "n1"]
 
-INPUT_BOTTOM = 32.3  # input pair
+INPUT_BOTTOM = 32.75  # input pair
 GATE_TRACKS = ["inp", "inn"]
 DRAIN_TRACKS = ["n1", "tail", "p1"]
-TAIL_BOTTOM = 36.45
+TAIL_BOTTOM = 37.2
 
 
 def track_y(channel, net):
     if channel == "logic":
         return 16.35 + 0.45 * LOGIC_TRACKS.index(LOGIC_SHARED.get(net, net))
     if channel == "quad":
-        return 26.95 + 0.45 * QUAD_TRACKS.index(net)
+        return 26.95 + 0.6 * QUAD_TRACKS.index(net)
     if channel == "gate":
-        return 31.15 + 0.45 * GATE_TRACKS.index(net)
-    return 34.7 + 0.45 * DRAIN_TRACKS.index(net)
+        return 31.6 + 0.45 * GATE_TRACKS.index(net)
+    return 35.15 + 0.6 * DRAIN_TRACKS.index(net)
 
 
 # ------------------------------------------------------------------------------
@@ -382,7 +382,7 @@ ptap(half, -7.7, -0.2, VSS_TOP)
 UNIT_PITCH = 1.4
 PAIR_PITCH = 1.65
 ARRAY_INNER = -9.6
-ARRAY_BOTTOM = 25.6
+ARRAY_BOTTOM = 24.8
 COLUMNS = 8
 ROW_BITS = [None, 3, 4, 4, 5, 5, 5, 5]
 ROW_ZERO = [2, 2, 2, 2, 1, 1, 0, None]
@@ -461,7 +461,9 @@ for channel, net, x, y in list(terminals):
 # Devices on the axis
 # ------------------------------------------------------------------------------
 # The tail switch M3 sits on a tail stripe of the input pair so that their
-# stubs share a column. M8 and the dec driver sit between the halves.
+# stubs share a column. M8 and the dec driver sit between the halves. The
+# Via1 of each input pair stripe sits lower the lower its track, so that the
+# n1 and p1 stubs have the same length.
 
 PAIR_FINGERS = 18
 PAIR_GROUPS = "ABBAABBA"          # A is M1 (inp, n1), B is M2 (inn, p1)
@@ -472,8 +474,9 @@ for number, x in enumerate(pair.stripes):
         net = "tail"
     else:
         net = "n1" if PAIR_GROUPS[group] == "A" else "p1"
-    via1(top, x, pair.top - 0.225)
-    terminals.append(("drain", net, x, pair.top - 0.225))
+    via_y = pair.top - 0.225 - 0.6 * (DRAIN_TRACKS.index("p1") - DRAIN_TRACKS.index(net))
+    via1(top, x, via_y)
+    terminals.append(("drain", net, x, via_y))
 for number, x in enumerate(pair.gates):
     pad_y = pair.bottom - 0.33
     x1, x2 = pair.fingers[number]
@@ -510,7 +513,7 @@ LINKS = {
     "p1":     (-5.0, ["logic", "quad", "drain"]),
     "inn":    (-4.2, ["gate"]),
 }
-CLOCK_X = {"clkc": 7.5, "clkc_b": -7.0}
+CLOCK_X = {"clkc": 7.5, "clkc_b": -6.5}
 link_x = []
 for net, (x, channels) in LINKS.items():
     link_x += [(net, x, channels), (mirrored(net), -x, channels)]
@@ -568,7 +571,7 @@ for y in (VSS_DRIVER, VSS_LOGIC, VSS_QUAD, VSS_INPUT, VSS_TOP):
     stack(0, y)
 vwire(top, "Metal4", 0, VSS_DRIVER, VSS_TOP)
 for x in (-11.3, 11.3):
-    for y in (VDD_DRIVER, VDD_LOGIC - 0.2):
+    for y in (VDD_DRIVER, VDD_LOGIC - 0.35):
         stack(x, y)
     vwire(top, "Metal4", x, VDD_DRIVER, VDD_LOGIC)
 
