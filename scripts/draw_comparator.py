@@ -216,8 +216,8 @@ VSS_LOGIC = 13.8
 VDD_LOGIC = 23.5
 VSS_QUAD = 24.9
 VSS_INPUT = 30.8
-VSS_TOP = 38.45
-TOP_EDGE = 38.95
+VSS_TOP = 38.75
+TOP_EDGE = 39.25
 
 N_TOP = 5.7           # driver band
 GATE_Y = 6.05
@@ -237,7 +237,8 @@ QUAD_TRACKS = ["p1", "intp", "intn", "n1"]
 INPUT_BOTTOM = 32.75  # input pair
 GATE_TRACKS = ["inp", "inn"]
 DRAIN_TRACKS = ["n1", "tail", "p1"]
-TAIL_BOTTOM = 37.2
+DRAIN_PITCH = 0.75
+TAIL_BOTTOM = 37.5
 
 
 def track_y(channel, net):
@@ -247,7 +248,7 @@ def track_y(channel, net):
         return 26.95 + 0.6 * QUAD_TRACKS.index(net)
     if channel == "gate":
         return 31.6 + 0.45 * GATE_TRACKS.index(net)
-    return 35.15 + 0.6 * DRAIN_TRACKS.index(net)
+    return 35.15 + DRAIN_PITCH * DRAIN_TRACKS.index(net)
 
 
 # ------------------------------------------------------------------------------
@@ -375,7 +376,8 @@ ptap(half, -7.7, -0.2, VSS_TOP)
 # Trim array
 # ------------------------------------------------------------------------------
 # Units in pairs of rows: the upper unit is flipped so that the two share one
-# gate contact and one intp line. Row 0 holds bits 2, 1 and 0 and leaves its
+# gate contact and one intp line. The lines run on Metal3, away from the bit
+# straps, except in the lowest pair, where bits 0 and 1 leave on Metal2. Row 0 holds bits 2, 1 and 0 and leaves its
 # inner slot empty, row 1 is bit 3, rows 2 and 3 bit 4, rows 4 to 7 bit 5.
 # Every bit line leaves the array at its outer edge.
 
@@ -404,7 +406,10 @@ for pair, y in enumerate(pair_y):
         poly_bottom = y + 0.405 if lower is not None else y + 0.46
         box(half, "GatPoly", x + 0.37, poly_bottom, x + 0.73, y + 0.815)
         gate_contact(half, x + 0.55, contact_y)
-    hwire(half, "Metal2", contact_y, unit_x[0] + 0.55, ARRAY_INNER + 0.6)
+        if pair:
+            via2(half, x + 0.55, contact_y)
+            around(half, "Metal2", x + 0.55, contact_y, 0.38, 0.38)
+    hwire(half, "Metal3" if pair else "Metal2", contact_y, unit_x[0] + 0.55, ARRAY_INNER + 0.6)
     intp_lines.append(contact_y)
 
     # bit straps
@@ -442,8 +447,7 @@ for bit, offset in BUS_X.items():
 
 # intp spine
 SPINE_X = ARRAY_INNER + 0.6
-for y in intp_lines:
-    via2(half, SPINE_X, y)
+via2(half, SPINE_X, intp_lines[0])
 vwire(half, "Metal3", SPINE_X, intp_lines[0], intp_lines[-1])
 
 
@@ -474,7 +478,7 @@ for number, x in enumerate(pair.stripes):
         net = "tail"
     else:
         net = "n1" if PAIR_GROUPS[group] == "A" else "p1"
-    via_y = pair.top - 0.225 - 0.6 * (DRAIN_TRACKS.index("p1") - DRAIN_TRACKS.index(net))
+    via_y = pair.top - 0.225 - DRAIN_PITCH * (DRAIN_TRACKS.index("p1") - DRAIN_TRACKS.index(net))
     via1(top, x, via_y)
     terminals.append(("drain", net, x, via_y))
 for number, x in enumerate(pair.gates):
@@ -510,7 +514,7 @@ island(top, "nmos", 0.5, 0.13, 1, ["rail", "dec"], ["qb"], 0.5, LOGIC_N_TOP, 1, 
 
 LINKS = {
     "intp":   (-5.6, ["logic", "quad"]),
-    "p1":     (-5.0, ["logic", "quad", "drain"]),
+    "p1":     (-4.8, ["logic", "quad", "drain"]),
     "inn":    (-4.2, ["gate"]),
 }
 CLOCK_X = {"clkc": 7.5, "clkc_b": -6.5}
