@@ -26,9 +26,11 @@ LAYERS = {
     "NWell":   (31, 0),
     "Via3":    (49, 0),
     "Metal4":  (50, 0),
+    "Via4":    (66, 0),
+    "Metal5":  (67, 0),
 }
 
-PIN_LAYERS = {"Metal1": (8, 2, 25), "Metal2": (10, 2, 25), "Metal4": (50, 2, 25)}
+PIN_LAYERS = {"Metal1": (8, 2, 25), "Metal2": (10, 2, 25), "Metal4": (50, 2, 25), "Metal5": (67, 2, 25)}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -375,9 +377,9 @@ ptap(half, -7.7, -0.2, VSS_TOP)
 # ------------------------------------------------------------------------------
 # Trim array
 # ------------------------------------------------------------------------------
-# Units in pairs of rows: the upper unit is flipped so that the two share one
-# gate contact and one intp line. The lines run on Metal3, away from the bit
-# straps, except in the lowest pair, where bits 0 and 1 leave on Metal2. Row 0 holds bits 2, 1 and 0 and leaves its
+# Units in pairs of rows, the upper unit flipped. The gate poly of each column
+# runs through all four pairs, and a single intp line on Metal3 contacts the
+# columns in the second pair: a line for every pair added about 3 fF to intp. Row 0 holds bits 2, 1 and 0 and leaves its
 # inner slot empty, row 1 is bit 3, rows 2 and 3 bit 4, rows 4 to 7 bit 5.
 # Every bit line leaves the array at its outer edge.
 
@@ -386,6 +388,7 @@ PAIR_PITCH = 1.65
 ARRAY_INNER = -9.6
 ARRAY_BOTTOM = 24.8
 COLUMNS = 8
+LINE_PAIR = 1
 ROW_BITS = [None, 3, 4, 4, 5, 5, 5, 5]
 ROW_ZERO = [2, 2, 2, 2, 1, 1, 0, None]
 BUS_X = {0: -2.75, 1: -2.3, 2: -0.5, 3: -0.95, 4: -1.4, 5: -1.85}   # from the outer unit's left edge
@@ -394,7 +397,6 @@ EXIT_TRACK = {0: ARRAY_BOTTOM - 0.5, 1: ARRAY_BOTTOM - 0.95}
 unit_x = [ARRAY_INNER - 1.1 - UNIT_PITCH * (COLUMNS - 1 - column) for column in range(COLUMNS)]
 outer = unit_x[0]
 pair_y = [ARRAY_BOTTOM + PAIR_PITCH * pair for pair in range(4)]
-intp_lines = []
 
 for pair, y in enumerate(pair_y):
     contact_y = y + 0.61
@@ -405,12 +407,15 @@ for pair, y in enumerate(pair_y):
         Device(half, "nmos", 0.15, 0.36, 1, x, y + 1.22, flip=True)
         poly_bottom = y + 0.405 if lower is not None else y + 0.46
         box(half, "GatPoly", x + 0.37, poly_bottom, x + 0.73, y + 0.815)
-        gate_contact(half, x + 0.55, contact_y)
-        if pair:
+        if pair < 3:
+            box(half, "GatPoly", x + 0.37, y + 1.325, x + 0.73, y + PAIR_PITCH - 0.105)
+        if pair == LINE_PAIR:
+            gate_contact(half, x + 0.55, contact_y)
             via2(half, x + 0.55, contact_y)
             around(half, "Metal2", x + 0.55, contact_y, 0.38, 0.38)
-    hwire(half, "Metal3" if pair else "Metal2", contact_y, unit_x[0] + 0.55, ARRAY_INNER + 0.6)
-    intp_lines.append(contact_y)
+    if pair == LINE_PAIR:
+        hwire(half, "Metal3", contact_y, unit_x[0] + 0.55, ARRAY_INNER + 0.6)
+        intp_line = contact_y
 
     # bit straps
     for row, strap_y in ((2 * pair, y + 0.15), (2 * pair + 1, y + 1.07)):
@@ -447,8 +452,7 @@ for bit, offset in BUS_X.items():
 
 # intp spine
 SPINE_X = ARRAY_INNER + 0.6
-via2(half, SPINE_X, intp_lines[0])
-vwire(half, "Metal3", SPINE_X, intp_lines[0], intp_lines[-1])
+vwire(half, "Metal3", SPINE_X, intp_line, max(track_y("quad", "intp"), track_y("quad", "intn")))
 
 
 # ------------------------------------------------------------------------------
@@ -508,16 +512,17 @@ island(top, "nmos", 0.5, 0.13, 1, ["rail", "dec"], ["qb"], 0.5, LOGIC_N_TOP, 1, 
 # Core channels
 # ------------------------------------------------------------------------------
 # Links between channels run on Metal4 columns at these x (left net, mirrored
-# on the right). Each clock runs down both sides, and only one of its two
-# columns carries the pin: a single column coupled about 0.3 fF more into the
-# int node on its own side than into the other.
+# on the right). clkc runs down both sides, and only one of its two columns
+# carries the pin: a single column coupled about 0.3 fF more into the int node
+# on its own side than into the other. clkc_b runs on Metal5 along the axis,
+# over the vss column on Metal4, which shields it from the channels below.
 
 LINKS = {
     "intp":   (-5.6, ["logic", "quad"]),
     "p1":     (-4.8, ["logic", "quad", "drain"]),
     "inn":    (-4.2, ["gate"]),
 }
-CLOCK_X = {"clkc": 7.5, "clkc_b": -6.5}
+CLOCK_X = {"clkc": 7.5}
 link_x = []
 for net, (x, channels) in LINKS.items():
     link_x += [(net, x, channels), (mirrored(net), -x, channels)]
@@ -525,6 +530,7 @@ for net, x in CLOCK_X.items():
     link_x += [(net, x, ["logic"]), (net, -x, ["logic"])]
 pin_x = {net: x for net, x, channels in link_x if net in ("inp", "inn")}
 pin_x.update(CLOCK_X)
+pin_x["clkc_b"] = 0.0
 
 spans = {}
 for channel, net, x, y in terminals:
@@ -545,6 +551,7 @@ for net, x, channels in link_x:
 spans[("quad", "intp")].append(SPINE_X)
 spans[("quad", "intn")].append(-SPINE_X)
 spans[("logic", "dec")].append(2.4)
+spans[("logic", "clkc_b")] += [0.0, -0.6]
 for (channel, net), xs in spans.items():
     hwire(top, "Metal3", track_y(channel, net), min(xs), max(xs))
 
@@ -553,6 +560,14 @@ vwire(top, "Metal2", clock_pad[0], clock_pad[1], TOP_EDGE - 0.15)
 via2(top, clock_pad[0], TOP_EDGE - 0.15)
 hwire(top, "Metal3", TOP_EDGE - 0.15, clock_pad[0], 7.5)
 via3(top, 7.5, TOP_EDGE - 0.15)
+
+# clkc_b from the upper edge
+clock_b_y = track_y("logic", "clkc_b")
+via3(top, 0, clock_b_y)
+around(top, "Metal4", 0, clock_b_y, 0.38, 0.38)
+around(top, "Via4", 0, clock_b_y, 0.19, 0.19)
+around(top, "Metal5", 0, clock_b_y, 0.2, 0.29)
+vwire(top, "Metal5", 0, clock_b_y, TOP_EDGE - 0.1)
 
 # dec down to the lower edge
 via2(top, 2.4, track_y("logic", "dec"))
@@ -571,9 +586,16 @@ def stack(x, y):
     around(top, "Metal3", x, y, 0.38, 0.38)
 
 
+# The vss column on the axis leaves a gap at the logic channel for the
+# clkc_b via, and two columns beside it bridge the gap.
 for y in (VSS_DRIVER, VSS_LOGIC, VSS_QUAD, VSS_INPUT, VSS_TOP):
     stack(0, y)
-vwire(top, "Metal4", 0, VSS_DRIVER, VSS_TOP)
+vwire(top, "Metal4", 0, VSS_DRIVER, VSS_LOGIC)
+vwire(top, "Metal4", 0, VSS_QUAD, VSS_TOP)
+for x in (-1.6, 1.6):
+    stack(x, VSS_LOGIC)
+    stack(x, VSS_QUAD)
+    vwire(top, "Metal4", x, VSS_LOGIC, VSS_QUAD)
 for x in (-11.3, 11.3):
     for y in (VDD_DRIVER, VDD_LOGIC - 0.35):
         stack(x, y)
@@ -594,8 +616,9 @@ for bit in range(6):
     via2(top, -stage_gate[bit], LOW_TRACK[bit])
 
 label("dec", "Metal2", 2.4, 0.1)
-for net in ("inp", "inn", "clkc", "clkc_b"):
+for net in ("inp", "inn", "clkc"):
     label(net, "Metal4", pin_x[net], TOP_EDGE - 0.1)
+label("clkc_b", "Metal5", pin_x["clkc_b"], TOP_EDGE - 0.1)
 label("vdd", "Metal1", driver_left + 0.5, VDD_DRIVER)
 label("vss", "Metal1", driver_left + 0.5, VSS_DRIVER)
 
