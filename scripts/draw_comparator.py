@@ -225,6 +225,7 @@ N_TOP = 5.7           # driver band
 GATE_Y = 6.05
 P_BOTTOM = 6.4
 LOW_TRACK = [0.7 + 0.45 * bit for bit in range(6)]
+MATCH_TRACK = [4.2 + 0.45 * bit for bit in range(6)]
 HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
 
 LOGIC_N_TOP = 15.6    # second stage and output latch
@@ -267,6 +268,7 @@ STAGE_INNER = 2.2
 
 stage_gate = []
 stage_out = []
+stage_middle = []
 
 for bit in range(6):
     origin = -(STAGE_INNER + STAGE_PITCH * bit) - 1.85
@@ -296,6 +298,7 @@ for bit in range(6):
     via1(half, out_x, nmos.middle)
     vwire(half, "Metal2", out_x, nmos.middle, HIGH_TRACK[bit])
     stage_out.append(out_x)
+    stage_middle.append(nmos.middle)
 
 driver_left = -(STAGE_INNER + STAGE_PITCH * 5) - 2.6
 box(half, "Metal1", driver_left, VSS_DRIVER - 0.3, 0, VSS_DRIVER + 0.3)
@@ -605,6 +608,9 @@ for x in (-11.3, 11.3):
 # ------------------------------------------------------------------------------
 # Trim inputs and ports
 # ------------------------------------------------------------------------------
+# bitk_n runs across the axis to the gate of stage b. bitk gets an open run of
+# the same length the other way, over the drivers, so the two lines of a pair
+# carry about the same wiring capacitance.
 
 for bit in range(6):
     vwire(top, "Metal2", stage_gate[bit], GATE_Y, 0.1)
@@ -614,6 +620,9 @@ for bit in range(6):
     hwire(top, "Metal3", LOW_TRACK[bit], stage_out[bit], -stage_gate[bit])
     via2(top, stage_out[bit], LOW_TRACK[bit])
     via2(top, -stage_gate[bit], LOW_TRACK[bit])
+    vwire(top, "Metal2", -stage_out[bit], MATCH_TRACK[bit], stage_middle[bit])
+    via2(top, -stage_out[bit], MATCH_TRACK[bit])
+    hwire(top, "Metal3", MATCH_TRACK[bit], -stage_out[bit], stage_gate[bit])
 
 label("dec", "Metal2", 2.4, 0.1)
 for net in ("inp", "inn", "clkc"):
