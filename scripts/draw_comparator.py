@@ -123,7 +123,6 @@ class Device:
         self.bottom, self.top = low, high
         self.middle = (low + high) / 2
         self.left, self.right = x + active.left, x + active.right
-        self.width = width / fingers
 
 
 def ptap(cell, x1, x2, y):
@@ -194,6 +193,8 @@ def island(cell, kind, width, length, fingers, stripes, gates, left, edge, towar
         else:
             pad_x = device.right + 0.45
             box(cell, "GatPoly", first[0], bar_inner, pad_x + 0.15, bar_outer)
+        # The PCell's poly of a 0.15 um finger ends 0.18 um past the channel,
+        # short of a bar placed from the wider contact region, so fill it in.
         for finger in group:
             x1, x2 = device.fingers[finger]
             box(cell, "GatPoly", x1, edge, x2, bar_inner)
@@ -228,6 +229,9 @@ LOW_TRACK = [0.7 + 0.45 * bit for bit in range(6)]
 MATCH_TRACK = [4.2 + 0.45 * bit for bit in range(6)]
 HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
 
+# In the logic channel every N row stub that shares a column with a P row
+# stub must land on a lower track, and the shared intp and p1 tracks have only
+# nets of both halves beside them. This order meets both.
 LOGIC_N_TOP = 15.6    # second stage and output latch
 LOGIC_P_BOTTOM = 21.6
 LOGIC_TRACKS = ["p1", "intp", "dec", "outn", "outp", "qb", "q", "clkc_b", "set_n", "tail2", "clkc"]
