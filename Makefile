@@ -43,7 +43,7 @@ model-check sndr datasheet:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build unit
+test: build unit rules
 	status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \

@@ -7,6 +7,5 @@ RULES_REPORT  ?= build/layout/comparator_rules.lyrdb
 
 .PHONY: rules
 
-# Reads the GDS as it stands and does not redraw it first.
-rules:
+rules: layout
 	$(PYTHON) scripts/check_rules.py $(RULES_GDS) --report $(RULES_REPORT)
