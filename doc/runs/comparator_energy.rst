@@ -174,12 +174,12 @@ planted-offset runs of the bench.
      - ff_hot
      - Limit
    * - decision_ns
-     - 4.80
-     - 5.16
-     - 5.76
+     - 4.68
+     - 5.10
+     - 5.50
      - 20
    * - input_noise_mv (estimate from .noise)
-     - 0.127
+     - 0.126
      - 0.101
      - 0.169
      - 0.6
