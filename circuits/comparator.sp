@@ -3,7 +3,8 @@
 * ==============================================================================
 * Topology after the cross-coupled double-tail latch comparator of the survey
 * of dynamic comparators, section II.B. First-stage device names follow its
-* figure.
+* figure. The cell is drawn by scripts/draw_comparator.py and every bench
+* simulates its extraction, so this netlist carries no wire loads.
 
 .subckt comparator inp inn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd vss
 
