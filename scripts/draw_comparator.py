@@ -6,6 +6,11 @@
 # placed twice, the second copy mirrored about x = 0, so intp and intn, the
 # two trim arrays and every bit line pair are mirror images. Only the nets
 # that cross the axis and the single devices on it are drawn in the top cell.
+#
+# From the top edge down: input pair, drain channel, precharge row with the
+# tail switch, cross quad with the trim arrays at its sides, second stage,
+# output latch, bit line drivers. Every stage sits against the channel that
+# carries its nets, and the clock lines stay in the upper part.
 
 import os
 
@@ -77,6 +82,12 @@ def via3(cell, x, y):
     around(cell, "Metal4", x, y, 0.2, 0.29)
 
 
+def via4(cell, x, y):
+    around(cell, "Metal4", x, y, 0.38, 0.38)
+    around(cell, "Via4", x, y, 0.19, 0.19)
+    around(cell, "Metal5", x, y, 0.2, 0.29)
+
+
 def gate_contact(cell, x, y, up=True):
     """Poly pad with contact, Metal1 pad and Via1 to a Metal2 pad."""
     around(cell, "GatPoly", x, y, 0.3, 0.3)
@@ -145,22 +156,83 @@ def mirrored(net):
 
 
 # ------------------------------------------------------------------------------
+# Heights
+# ------------------------------------------------------------------------------
+
+VSS_DRIVER = 3.6      # rail centres
+VDD_DRIVER = 9.8
+VSS_LATCH = 13.9
+VDD_LOGIC = 21.2
+VSS_QUAD = 29.05
+VSS_QUAD_HIGH = 34.9
+VDD_PRECHARGE = 36.3
+TOP_EDGE = 47.5
+
+N_TOP = 5.7           # driver band
+GATE_Y = 6.05
+P_BOTTOM = 6.4
+LOW_TRACK = [0.7 + 0.45 * bit for bit in range(6)]
+MATCH_TRACK = [4.2 + 0.45 * bit for bit in range(6)]
+HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
+
+LATCH_N_TOP = 15.2    # device edges that face a channel
+LATCH_P_BOTTOM = 19.2
+SECOND_P_TOP = 22.5
+SECOND_N_BOTTOM = 27.3
+QUAD_LOW_TOP = 30.3
+QUAD_HIGH_BOTTOM = 33.63
+PRECHARGE_TOP = 38.0
+PAIR_BOTTOM = 41.4
+
+
+def tracks(first, pitch, *rows):
+    """Track heights from the bottom up; nets joined by | share a height, one in each half."""
+    heights = {}
+    for number, row in enumerate(rows):
+        for net in row.split("|"):
+            heights[net] = round(first + pitch * number, 3)
+    return heights
+
+
+# The quad and drain channels have the same n1 to p1 spacing, so the n1 and p1
+# links between them have the same length. clkc has a track of its own under
+# the precharge row, away from n1 and p1.
+CHANNELS = {
+    "latch":  tracks(16.0, 0.8, "qb", "rst_n|set_n", "q", "outn|outp"),
+    "second": tracks(23.3, 0.8, "clkc_b", "tail2", "outp", "outn", "intp|intn"),
+    "quad":   tracks(31.05, 0.6, "p1", "intp", "intn", "n1"),
+    "clock":  {"clkc": 36.62},
+    "drain":  tracks(38.8, 0.9, "p1", "tail", "n1"),
+    "gate":   tracks(46.25, 0.6, "inn", "inp"),
+}
+
+
+def track_y(channel, net):
+    return CHANNELS[channel][net]
+
+
+# ------------------------------------------------------------------------------
 # Core devices
 # ------------------------------------------------------------------------------
 # Every core terminal ends in a Metal2 pad that faces a routing channel. Gate
 # contacts sit beside the device at the end of a poly bar, so that the Metal2
 # stubs of the stripes pass them. Terminals of the left half are recorded and
 # mirrored, and the top cell runs the stubs and the Metal3 tracks of both
-# halves, so intp and intn get tracks of equal length.
+# halves. A balanced terminal gets a stub as long as its mirror image's where
+# the two nets have tracks at different heights.
 
 terminals = []
 
 
-def island(cell, kind, width, length, fingers, stripes, gates, left, edge, toward, rail, channel, pad=-1):
+def island(cell, kind, width, length, fingers, stripes, gates, left, edge, toward, rail, channel, pad=-1,
+           route=None, balance=(), gate_edge=None):
     """A device whose active edge at y = edge faces a channel (toward = +1 above, -1 below).
 
     stripes: a net, "rail" (Metal1 to the rail at y = rail) or "" (no connection)
-    per stripe; gates: a net per finger, or "dummy" to tie the gate to stripe 0."""
+    per stripe; gates: a net per finger, or "dummy" to tie the gate to stripe 0;
+    route: nets whose stubs go to another channel; gate_edge: a line on the far
+    side of the device, beyond which the gate bar runs instead."""
+    route = route or {}
     height = max(width / fingers, 0.3)
     bottom = edge - height if toward > 0 else edge
     device = Device(cell, kind, width, length, fingers, left, bottom)
@@ -172,12 +244,15 @@ def island(cell, kind, width, length, fingers, stripes, gates, left, edge, towar
         elif net:
             y = edge - toward * 0.225 if height >= 0.45 else device.middle
             via1(cell, x, y)
-            terminals.append((channel, net, x, y))
+            terminals.append((route.get(net, channel), net, x, y, net in balance))
         else:
             box(cell, "Metal1", x - 0.08, edge - toward * 0.1, x + 0.08, edge + toward * 0.3)
 
-    bar_inner, bar_outer = edge + toward * 0.18, edge + toward * 0.48
-    pad_y = edge + toward * 0.33
+    gate_side = toward if gate_edge is None else -toward
+    gate_line = edge if gate_edge is None else gate_edge
+    near = edge if gate_edge is None else far
+    bar_inner, bar_outer = gate_line + gate_side * 0.18, gate_line + gate_side * 0.48
+    pad_y = gate_line + gate_side * 0.33
     groups = [[0]]
     for finger in range(1, fingers):
         if gates[finger] == gates[finger - 1]:
@@ -197,7 +272,7 @@ def island(cell, kind, width, length, fingers, stripes, gates, left, edge, towar
         # short of a bar placed from the wider contact region, so fill it in.
         for finger in group:
             x1, x2 = device.fingers[finger]
-            box(cell, "GatPoly", x1, edge, x2, bar_inner)
+            box(cell, "GatPoly", x1, near, x2, bar_inner)
         if net == "dummy":
             gate_contact(cell, pad_x, pad_y, up=False)
             stripe = device.stripes[0]
@@ -205,57 +280,8 @@ def island(cell, kind, width, length, fingers, stripes, gates, left, edge, towar
             box(cell, "Metal1", stripe - 0.08, edge, stripe + 0.08, pad_y)
         else:
             gate_contact(cell, pad_x, pad_y)
-            terminals.append((channel, net, pad_x, pad_y))
+            terminals.append((route.get(net, channel), net, pad_x, pad_y, net in balance))
     return device
-
-
-# ------------------------------------------------------------------------------
-# Heights
-# ------------------------------------------------------------------------------
-
-VSS_DRIVER = 3.6      # rail centres
-VDD_DRIVER = 9.8
-VSS_LOGIC = 13.8
-VDD_LOGIC = 23.5
-VSS_QUAD = 24.9
-VSS_INPUT = 30.8
-VSS_TOP = 38.75
-TOP_EDGE = 39.25
-
-N_TOP = 5.7           # driver band
-GATE_Y = 6.05
-P_BOTTOM = 6.4
-LOW_TRACK = [0.7 + 0.45 * bit for bit in range(6)]
-MATCH_TRACK = [4.2 + 0.45 * bit for bit in range(6)]
-HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
-
-# In the logic channel every N row stub that shares a column with a P row
-# stub must land on a lower track, and the shared intp and p1 tracks have only
-# nets of both halves beside them. This order meets both.
-LOGIC_N_TOP = 15.6    # second stage and output latch
-LOGIC_P_BOTTOM = 21.6
-LOGIC_TRACKS = ["p1", "intp", "dec", "outn", "outp", "qb", "q", "clkc_b", "set_n", "tail2", "clkc"]
-LOGIC_SHARED = {"rst_n": "set_n", "intn": "intp", "n1": "p1"}
-
-QUAD_LOW_TOP = 26.2   # cross-coupled pair
-QUAD_HIGH_BOTTOM = 29.53
-QUAD_TRACKS = ["p1", "intp", "intn", "n1"]
-
-INPUT_BOTTOM = 32.75  # input pair
-GATE_TRACKS = ["inp", "inn"]
-DRAIN_TRACKS = ["n1", "tail", "p1"]
-DRAIN_PITCH = 0.75
-TAIL_BOTTOM = 37.5
-
-
-def track_y(channel, net):
-    if channel == "logic":
-        return 16.35 + 0.45 * LOGIC_TRACKS.index(LOGIC_SHARED.get(net, net))
-    if channel == "quad":
-        return 26.95 + 0.6 * QUAD_TRACKS.index(net)
-    if channel == "gate":
-        return 31.6 + 0.45 * GATE_TRACKS.index(net)
-    return 35.15 + DRAIN_PITCH * DRAIN_TRACKS.index(net)
 
 
 # ------------------------------------------------------------------------------
@@ -313,47 +339,37 @@ box(half, "NWell", driver_left - 0.1, P_BOTTOM - 0.31, 0, VDD_DRIVER + 0.74)
 
 
 # ------------------------------------------------------------------------------
-# Second stage and output latch
+# Output latch
 # ------------------------------------------------------------------------------
-# Left half from the axis outwards. The right half holds M9, M11, M13, MI1,
-# MI2, MS1 to MS4, M5 and M6 as mirror images.
+# The NAND pairs sit next to the axis, so q and qb cross it on short tracks,
+# and the inverters sit outside them. MD1 and MD2 are on the axis.
 
-LOGIC_N = [
-    # kind    width  fingers  stripes                 gates
-    ("nmos",  0.5,   1,       ["outn", "rail"],       ["outp"]),            # M12
-    ("nmos",  1.0,   1,       ["outn", "rail"],       ["intp"]),            # M14
-    ("nmos",  0.15,  1,       ["rst_n", "rail"],      ["outn"]),            # MI4
-    ("nmos",  0.6,   2,       ["qb", "", "rail"],     ["rst_n", "q"]),      # MS7, MS8
-]
-LOGIC_P = [
-    ("pmos",  0.4,   1,       ["outn", "tail2"],      ["outp"]),            # M10
-    ("pmos",  0.3,   1,       ["rail", "rst_n"],      ["outn"]),            # MI3
-    ("pmos",  0.6,   2,       ["rail", "qb", "rail"], ["rst_n", "q"]),      # MS5, MS6
-    ("pmos",  0.5,   1,       ["rail", "intp"],       ["clkc"]),            # M4
-    ("pmos",  0.3,   1,       ["rail", "p1"],         ["clkc"]),            # M7
-]
+island(half, "pmos", 0.6, 0.13, 2, ["rail", "qb", "rail"], ["rst_n", "q"], -3.4,
+       LATCH_P_BOTTOM, -1, VDD_LOGIC, "latch")                                        # MS5, MS6
+island(half, "pmos", 0.3, 0.13, 1, ["rail", "rst_n"], ["outn"], -5.0, LATCH_P_BOTTOM, -1, VDD_LOGIC, "latch")  # MI3
+island(half, "nmos", 0.6, 0.13, 2, ["qb", "", "rail"], ["rst_n", "q"], -3.4,
+       LATCH_N_TOP, 1, VSS_LATCH, "latch")                                            # MS7, MS8
+island(half, "nmos", 0.15, 0.13, 1, ["rail", "rst_n"], ["outn"], -5.0, LATCH_N_TOP, 1, VSS_LATCH, "latch")     # MI4
 
 
-def logic_row(devices, edge, toward, rail):
-    right = -3.0
-    for kind, width, fingers, stripes, gates in devices:
-        span = 0.81 if fingers == 1 else 1.32
-        if width / fingers < 0.3:
-            span += 0.06
-        if len(set(gates)) > 1:
-            right -= 0.6
-        island(half, kind, width, 0.13, fingers, stripes, gates, right - span, edge, toward, rail, "logic")
-        right -= span + 1.2
-    return right
+# ------------------------------------------------------------------------------
+# Second stage
+# ------------------------------------------------------------------------------
+# The N row hangs from the quad's lower vss rail and the P row stands on the
+# vdd rail that it shares with the latch. M8 is on the axis.
 
+island(half, "nmos", 0.5, 0.13, 1, ["outn", "rail"], ["outp"], -1.71,
+       SECOND_N_BOTTOM, -1, VSS_QUAD, "second", pad=1)                                # M12
+island(half, "nmos", 1.0, 0.13, 1, ["rail", "outn"], ["intp"], -2.95, SECOND_N_BOTTOM, -1, VSS_QUAD, "second")  # M14
+island(half, "pmos", 0.4, 0.13, 1, ["outn", "tail2"], ["outp"], -2.5, SECOND_P_TOP, 1, VDD_LOGIC, "second")    # M10
 
-logic_left = min(logic_row(LOGIC_N, LOGIC_N_TOP, 1, VSS_LOGIC),
-                 logic_row(LOGIC_P, LOGIC_P_BOTTOM, -1, VDD_LOGIC)) - 0.2
-box(half, "Metal1", logic_left, VSS_LOGIC - 0.3, 0, VSS_LOGIC + 0.3)
-ptap(half, logic_left + 0.2, -0.2, VSS_LOGIC)
-box(half, "Metal1", logic_left, VDD_LOGIC - 0.5, 0, VDD_LOGIC + 0.5)
-ntap(half, logic_left + 0.2, -1.0, VDD_LOGIC)
-box(half, "NWell", logic_left - 0.1, LOGIC_P_BOTTOM - 0.31, 0, VDD_LOGIC + 0.74)
+LOGIC_LEFT = -6.0
+RAIL_LEFT = -6.9
+box(half, "Metal1", RAIL_LEFT, VSS_LATCH - 0.3, 0, VSS_LATCH + 0.3)
+ptap(half, RAIL_LEFT + 0.2, -0.2, VSS_LATCH)
+box(half, "Metal1", LOGIC_LEFT, VDD_LOGIC - 0.5, 0, VDD_LOGIC + 0.5)
+ntap(half, LOGIC_LEFT + 0.2, -0.2, VDD_LOGIC)
+box(half, "NWell", LOGIC_LEFT - 0.1, LATCH_P_BOTTOM - 0.31, 0, SECOND_P_TOP + 0.31)
 
 
 # ------------------------------------------------------------------------------
@@ -369,97 +385,117 @@ QUAD_SHIFT = 1.53
 
 island(half, "nmos", 0.5, 0.13, 1, ["n1", "intn"], ["intp"], QUAD_X, QUAD_LOW_TOP, 1, VSS_QUAD, "quad")   # M21
 island(half, "nmos", 0.5, 0.13, 1, ["rail", "rail"], ["dummy"], QUAD_X - 2.41, QUAD_LOW_TOP, 1, VSS_QUAD, "quad")
-island(half, "nmos", 0.5, 0.13, 1, ["p1", "intp"], ["intn"], QUAD_X - QUAD_SHIFT, QUAD_HIGH_BOTTOM, -1, VSS_INPUT, "quad")  # M22
-island(half, "nmos", 0.5, 0.13, 1, ["rail", "rail"], ["dummy"], QUAD_X - QUAD_SHIFT - 2.41, QUAD_HIGH_BOTTOM, -1, VSS_INPUT, "quad")
+island(half, "nmos", 0.5, 0.13, 1, ["p1", "intp"], ["intn"], QUAD_X - QUAD_SHIFT, QUAD_HIGH_BOTTOM, -1,
+       VSS_QUAD_HIGH, "quad")                                                         # M22
+island(half, "nmos", 0.5, 0.13, 1, ["rail", "rail"], ["dummy"], QUAD_X - QUAD_SHIFT - 2.41, QUAD_HIGH_BOTTOM, -1,
+       VSS_QUAD_HIGH, "quad")
 
-quad_left = QUAD_X - QUAD_SHIFT - 3.3
-box(half, "Metal1", quad_left, VSS_QUAD - 0.3, 0, VSS_QUAD + 0.3)
-ptap(half, quad_left + 0.2, -0.2, VSS_QUAD)
-box(half, "Metal1", -7.0, VSS_INPUT - 0.3, 0, VSS_INPUT + 0.3)
-ptap(half, -6.8, -0.2, VSS_INPUT)
-box(half, "Metal1", -7.9, VSS_TOP - 0.3, 0, VSS_TOP + 0.3)
-ptap(half, -7.7, -0.2, VSS_TOP)
+for y in (VSS_QUAD, VSS_QUAD_HIGH):
+    box(half, "Metal1", RAIL_LEFT, y - 0.3, 0, y + 0.3)
+    ptap(half, RAIL_LEFT + 0.2, -0.2, y)
+
+
+# ------------------------------------------------------------------------------
+# Precharge row
+# ------------------------------------------------------------------------------
+# M4 and M7 stand on their own well beside the tail switch. Their drains face
+# the drain channel and their gates the clkc track under the row, so that
+# clkc runs next to neither n1 nor p1. The intp drain of M4 drops straight
+# into the quad channel over the dummy of the upper quad row.
+
+PRECHARGE_GATES = PRECHARGE_TOP - 0.5
+island(half, "pmos", 0.5, 0.13, 1, ["intp", "rail"], ["clkc"], -6.1, PRECHARGE_TOP, 1, VDD_PRECHARGE, "drain",
+       pad=1, route={"intp": "quad", "clkc": "clock"}, balance={"intp"}, gate_edge=PRECHARGE_GATES)   # M4
+island(half, "pmos", 0.3, 0.13, 1, ["p1", "rail"], ["clkc"], -4.5, PRECHARGE_TOP, 1, VDD_PRECHARGE, "drain",
+       pad=1, route={"clkc": "clock"}, balance={"p1"}, gate_edge=PRECHARGE_GATES)    # M7
+
+box(half, "Metal1", -6.6, VDD_PRECHARGE - 0.5, -3.2, VDD_PRECHARGE + 0.5)
+ntap(half, -6.3, -3.5, VDD_PRECHARGE)
+box(half, "NWell", -6.6, VDD_PRECHARGE - 0.74, -3.2, PRECHARGE_TOP + 0.31)
 
 
 # ------------------------------------------------------------------------------
 # Trim array
 # ------------------------------------------------------------------------------
-# Units in pairs of rows, the upper unit flipped. The gate poly of each column
-# runs through all four pairs, and a single intp line on Metal3 contacts the
-# columns in the second pair: a line for every pair added about 3 fF to intp. Row 0 holds bits 2, 1 and 0 and leaves its
-# inner slot empty, row 1 is bit 3, rows 2 and 3 bit 4, rows 4 to 7 bit 5.
-# Every bit line leaves the array at its outer edge.
+# Each row of units is one multi-finger device on one bit line, so the units
+# share diffusion and the poly columns are short. The columns run through
+# every row into a poly bar under row 0, and the bar has its single contact
+# at the inner end, on the height of the intp track of the quad channel. Row 0
+# holds bits 2, 1 and 0 with an empty column between them; rows 1 to 7 are
+# bits 3, 4, 4 and 5 four times. Every bit line leaves the array at its
+# outer edge, bits 1 and 0 by Metal3 under the array.
 
-UNIT_PITCH = 1.4
-PAIR_PITCH = 1.65
-ARRAY_INNER = -9.6
-ARRAY_BOTTOM = 24.8
+UNIT_PITCH = 0.8
+ROW_PITCH = 0.55
+ARRAY_OUTER = -14.8
 COLUMNS = 8
-LINE_PAIR = 1
 ROW_BITS = [None, 3, 4, 4, 5, 5, 5, 5]
-ROW_ZERO = [2, 2, 2, 2, 1, 1, 0, None]
-BUS_X = {0: -2.75, 1: -2.3, 2: -0.5, 3: -0.95, 4: -1.4, 5: -1.85}   # from the outer unit's left edge
-EXIT_TRACK = {0: ARRAY_BOTTOM - 0.5, 1: ARRAY_BOTTOM - 0.95}
+ROW_ZERO = [2, 2, 2, 2, None, 1, 1, None, 0]
+BUS_X = {0: -2.75, 1: -2.3, 2: -0.5, 3: -0.95, 4: -1.4, 5: -1.85}   # from the outer edge
+CONTACT_X = -7.0
 
-unit_x = [ARRAY_INNER - 1.1 - UNIT_PITCH * (COLUMNS - 1 - column) for column in range(COLUMNS)]
-outer = unit_x[0]
-pair_y = [ARRAY_BOTTOM + PAIR_PITCH * pair for pair in range(4)]
+contact_y = track_y("quad", "intp")
+row_y = [contact_y + 0.255 + ROW_PITCH * row for row in range(len(ROW_BITS))]
+bar_bottom, bar_top = row_y[0] - 0.405, row_y[0] - 0.105
+EXIT_TRACK = {1: bar_bottom - 0.5, 0: bar_bottom - 0.95}
 
-for pair, y in enumerate(pair_y):
-    contact_y = y + 0.61
-    for column, x in enumerate(unit_x):
-        lower = ROW_BITS[2 * pair] if pair else ROW_ZERO[column]
-        if lower is not None:
-            Device(half, "nmos", 0.15, 0.36, 1, x, y)
-        Device(half, "nmos", 0.15, 0.36, 1, x, y + 1.22, flip=True)
-        poly_bottom = y + 0.405 if lower is not None else y + 0.46
-        box(half, "GatPoly", x + 0.37, poly_bottom, x + 0.73, y + 0.815)
-        if pair < 3:
-            box(half, "GatPoly", x + 0.37, y + 1.325, x + 0.73, y + PAIR_PITCH - 0.105)
-        if pair == LINE_PAIR:
-            gate_contact(half, x + 0.55, contact_y)
-            via2(half, x + 0.55, contact_y)
-            around(half, "Metal2", x + 0.55, contact_y, 0.38, 0.38)
-    if pair == LINE_PAIR:
-        hwire(half, "Metal3", contact_y, unit_x[0] + 0.55, ARRAY_INNER + 0.6)
-        intp_line = contact_y
 
-    # bit straps
-    for row, strap_y in ((2 * pair, y + 0.15), (2 * pair + 1, y + 1.07)):
-        if row == 0:
-            continue
-        box(half, "Metal1", BUS_X[ROW_BITS[row]] + outer - 0.105, strap_y - 0.13,
-            unit_x[-1] + 1.03, strap_y + 0.13)
-        via1(half, outer + BUS_X[ROW_BITS[row]], strap_y, patch=0.29)
+def column_x(column):
+    return ARRAY_OUTER + UNIT_PITCH * column
 
-# row 0 segments, bits 1 and 0 leave by Metal3 under the array
-segments = {2: (0, 3), 1: (4, 5), 0: (6, 6)}
-for bit, (first, last) in segments.items():
-    x1 = unit_x[first] + 0.07 if bit != 2 else outer + BUS_X[2] - 0.105
-    box(half, "Metal1", x1, ARRAY_BOTTOM + 0.02, unit_x[last] + 1.03, ARRAY_BOTTOM + 0.28)
-    if bit == 2:
-        via1(half, outer + BUS_X[2], ARRAY_BOTTOM + 0.15, patch=0.29)
+
+# rows and their straps
+for row in range(1, len(ROW_BITS)):
+    Device(half, "nmos", 0.15 * COLUMNS, 0.36, COLUMNS, ARRAY_OUTER, row_y[row])
+    bit = ROW_BITS[row]
+    box(half, "Metal1", ARRAY_OUTER + BUS_X[bit] - 0.105, row_y[row] + 0.02,
+        column_x(COLUMNS) + 0.23, row_y[row] + 0.28)
+    via1(half, ARRAY_OUTER + BUS_X[bit], row_y[row] + 0.15, patch=0.29)
+
+segments = []
+for column, bit in enumerate(ROW_ZERO):
+    if bit is None:
+        continue
+    if segments and segments[-1][0] == bit and segments[-1][2] == column - 1:
+        segments[-1][2] = column
     else:
-        exit_x = unit_x[last] + 0.95
-        via1(half, exit_x, ARRAY_BOTTOM + 0.15, patch=0.29)
-        vwire(half, "Metal2", exit_x, ARRAY_BOTTOM + 0.15, EXIT_TRACK[bit])
+        segments.append([bit, column, column])
+strap_y = row_y[0] + 0.15
+for bit, first, last in segments:
+    count = last - first + 1
+    unit = Device(half, "nmos", 0.15 * count, 0.36, count, column_x(first), row_y[0])
+    x1 = ARRAY_OUTER + BUS_X[bit] - 0.105 if first == 0 else column_x(first) + 0.07
+    box(half, "Metal1", x1, row_y[0] + 0.02, column_x(last + 1) + 0.23, row_y[0] + 0.28)
+    if first == 0:
+        via1(half, ARRAY_OUTER + BUS_X[bit], strap_y, patch=0.29)
+    else:
+        exit_x = unit.stripes[-1] if bit == 1 else unit.stripes[0]
+        via1(half, exit_x, strap_y, patch=0.29)
+        vwire(half, "Metal2", exit_x, strap_y, EXIT_TRACK[bit])
         via2(half, exit_x, EXIT_TRACK[bit])
-        hwire(half, "Metal3", EXIT_TRACK[bit], exit_x, outer + BUS_X[bit])
-        via2(half, outer + BUS_X[bit], EXIT_TRACK[bit])
+        hwire(half, "Metal3", EXIT_TRACK[bit], exit_x, ARRAY_OUTER + BUS_X[bit])
+        via2(half, ARRAY_OUTER + BUS_X[bit], EXIT_TRACK[bit])
+
+# poly columns, bar and the intp contact
+poly_top = row_y[-1] + 0.405
+for column in range(len(ROW_ZERO)):
+    x = column_x(column)
+    box(half, "GatPoly", x + 0.37, bar_bottom, x + 0.73, poly_top if column < COLUMNS else row_y[0] + 0.405)
+box(half, "GatPoly", column_x(0) + 0.37, bar_bottom, CONTACT_X + 0.15, bar_top)
+gate_contact(half, CONTACT_X, contact_y)
+via2(half, CONTACT_X, contact_y)
+around(half, "Metal2", CONTACT_X, contact_y, 0.38, 0.38)
+vwire(half, "Metal3", CONTACT_X, contact_y, max(track_y("quad", "intp"), track_y("quad", "intn")))
 
 # buses at the outer edge down to the driver outputs
-bus_top = {0: EXIT_TRACK[0], 1: EXIT_TRACK[1], 2: ARRAY_BOTTOM + 0.15, 3: ARRAY_BOTTOM + 1.07,
-           4: pair_y[1] + 1.07, 5: pair_y[3] + 1.07}
+bus_top = {0: EXIT_TRACK[0], 1: EXIT_TRACK[1], 2: strap_y, 3: row_y[1] + 0.15,
+           4: row_y[3] + 0.15, 5: row_y[7] + 0.15}
 for bit, offset in BUS_X.items():
-    x = outer + offset
+    x = ARRAY_OUTER + offset
     vwire(half, "Metal2", x, bus_top[bit], HIGH_TRACK[bit])
     via2(half, x, HIGH_TRACK[bit])
     hwire(half, "Metal3", HIGH_TRACK[bit], x, stage_out[bit])
     via2(half, stage_out[bit], HIGH_TRACK[bit])
-
-# intp spine
-SPINE_X = ARRAY_INNER + 0.6
-vwire(half, "Metal3", SPINE_X, intp_line, max(track_y("quad", "intp"), track_y("quad", "intn")))
 
 
 # ------------------------------------------------------------------------------
@@ -468,122 +504,131 @@ vwire(half, "Metal3", SPINE_X, intp_line, max(track_y("quad", "intp"), track_y("
 
 top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0, 0, 0)))
 top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, 0, 0)))
-for channel, net, x, y in list(terminals):
-    terminals.append((channel, mirrored(net), -x, y))
+for channel, net, x, y, balanced in list(terminals):
+    terminals.append((channel, mirrored(net), -x, y, balanced))
 
 
 # ------------------------------------------------------------------------------
 # Devices on the axis
 # ------------------------------------------------------------------------------
-# The tail switch M3 sits on a tail stripe of the input pair so that their
-# stubs share a column. M8 and the dec driver sit between the halves. The
-# Via1 of each input pair stripe sits lower the lower its track, so that the
-# n1 and p1 stubs have the same length.
+# Input pair in ABBA order, two fingers a group, with a dummy finger at each
+# end tied to tail. The Via1 of each drain stripe sits higher the higher its
+# track, so that the n1, tail and p1 stubs all have the same length. The tail
+# switch M3 puts its tail stripe under the middle tail stripe of the pair, so
+# that their stubs share a column.
 
-PAIR_FINGERS = 18
-PAIR_GROUPS = "ABBAABBA"          # A is M1 (inp, n1), B is M2 (inn, p1)
-pair = Device(top, "nmos", 2.0 * PAIR_FINGERS, 0.4, PAIR_FINGERS, -(0.78 * PAIR_FINGERS + 0.3) / 2, INPUT_BOTTOM)
+PAIR_FINGERS = 10
+PAIR_GROUPS = "ABBA"          # A is M1 (inp, n1), B is M2 (inn, p1)
+pair = Device(top, "nmos", 4.0 * PAIR_FINGERS, 0.4, PAIR_FINGERS, -(0.78 * PAIR_FINGERS + 0.3) / 2, PAIR_BOTTOM)
 for number, x in enumerate(pair.stripes):
-    group = number // 2 - 1
     if number % 2 or number in (0, PAIR_FINGERS):
         net = "tail"
     else:
-        net = "n1" if PAIR_GROUPS[group] == "A" else "p1"
-    via_y = pair.top - 0.225 - DRAIN_PITCH * (DRAIN_TRACKS.index("p1") - DRAIN_TRACKS.index(net))
+        net = "n1" if PAIR_GROUPS[number // 2 - 1] == "A" else "p1"
+    via_y = pair.bottom + 0.225 + track_y("drain", net) - track_y("drain", "p1")
     via1(top, x, via_y)
-    terminals.append(("drain", net, x, via_y))
+    terminals.append(("drain", net, x, via_y, False))
 for number, x in enumerate(pair.gates):
-    pad_y = pair.bottom - 0.33
+    pad_y = pair.top + 0.33
     x1, x2 = pair.fingers[number]
-    box(top, "GatPoly", x1, pad_y - 0.15, x2, pair.bottom)
+    box(top, "GatPoly", x1, pair.top, x2, pad_y + 0.15)
     if number in (0, PAIR_FINGERS - 1):
         gate_contact(top, x, pad_y, up=False)
         stripe = pair.stripes[0 if number == 0 else -1]
         box(top, "Metal1", min(x, stripe) - 0.08, pad_y - 0.15, max(x, stripe) + 0.08, pad_y + 0.15)
-        box(top, "Metal1", stripe - 0.08, pad_y, stripe + 0.08, pair.bottom + 0.1)
+        box(top, "Metal1", stripe - 0.08, pair.top - 0.1, stripe + 0.08, pad_y)
     else:
         gate_contact(top, x, pad_y)
-        terminals.append(("gate", "inp" if PAIR_GROUPS[(number - 1) // 2] == "A" else "inn", x, pad_y))
+        terminals.append(("gate", "inp" if PAIR_GROUPS[(number - 1) // 2] == "A" else "inn", x, pad_y, False))
 
-tail_switch = island(top, "nmos", 0.5, 1.0, 1, ["tail", "rail"], ["clkc"], pair.stripes[-2] - 0.15,
-                     TAIL_BOTTOM, -1, VSS_TOP, "drain")
-terminals = [t for t in terminals if not (t[1] == "clkc" and t[0] == "drain")]
-clock_pad = (tail_switch.left - 0.45, TAIL_BOTTOM - 0.33)
+island(top, "nmos", 0.5, 1.0, 1, ["tail", "rail"], ["clkc"], -0.15, PRECHARGE_TOP, 1, VSS_QUAD_HIGH, "drain",
+       route={"clkc": "clock"}, gate_edge=PRECHARGE_GATES)                           # M3
+island(top, "pmos", 0.15, 1.0, 1, ["tail2", "rail"], ["clkc_b"], -0.87, SECOND_P_TOP, 1, VDD_LOGIC, "second",
+       pad=1)                                                                         # M8
+island(top, "pmos", 1.0, 0.13, 1, ["rail", "dec"], ["qb"], -0.405, LATCH_P_BOTTOM, -1, VDD_LOGIC, "latch")   # MD1
+island(top, "nmos", 0.5, 0.13, 1, ["rail", "dec"], ["qb"], -0.405, LATCH_N_TOP, 1, VSS_LATCH, "latch")       # MD2
 
-island(top, "pmos", 0.15, 1.0, 1, ["tail2", "rail"], ["clkc_b"], -2.3, LOGIC_P_BOTTOM, -1, VDD_LOGIC, "logic", pad=1)  # M8
-island(top, "pmos", 1.0, 0.13, 1, ["rail", "dec"], ["qb"], 0.5, LOGIC_P_BOTTOM, -1, VDD_LOGIC, "logic", pad=1)        # MD1
-island(top, "nmos", 0.5, 0.13, 1, ["rail", "dec"], ["qb"], 0.5, LOGIC_N_TOP, 1, VSS_LOGIC, "logic", pad=1)           # MD2
+# dec runs straight down from the two drains to the lower edge
+decs = [t for t in terminals if t[1] == "dec"]
+terminals = [t for t in terminals if t[1] != "dec"]
+DEC_X = decs[0][2]
+vwire(top, "Metal2", DEC_X, max(t[3] for t in decs), 0.1)
 
 
 # ------------------------------------------------------------------------------
 # Core channels
 # ------------------------------------------------------------------------------
-# Links between channels run on Metal4 columns at these x (left net, mirrored
-# on the right). clkc runs down both sides, and only one of its two columns
-# carries the pin: a single column coupled about 0.3 fF more into the int node
-# on its own side than into the other. clkc_b runs on Metal5 along the axis,
-# over the vss column on Metal4, which shields it from the channels below.
+# Links between channels run on Metal4 at these x (left net, mirrored on the
+# right). A balanced link is as long as its mirror image's. clkc comes down
+# the axis to its track under the precharge row. clkc_b runs on Metal5, off the axis past
+# clkc and then down the axis to the second stage.
 
-LINKS = {
-    "intp":   (-5.6, ["logic", "quad"]),
-    "p1":     (-4.8, ["logic", "quad", "drain"]),
-    "inn":    (-4.2, ["gate"]),
-}
-CLOCK_X = {"clkc": 7.5}
-link_x = []
-for net, (x, channels) in LINKS.items():
-    link_x += [(net, x, channels), (mirrored(net), -x, channels)]
-for net, x in CLOCK_X.items():
-    link_x += [(net, x, ["logic"]), (net, -x, ["logic"])]
-pin_x = {net: x for net, x, channels in link_x if net in ("inp", "inn")}
-pin_x.update(CLOCK_X)
-pin_x["clkc_b"] = 0.0
+LINKS = [
+    # net    x      channels              balanced
+    ("p1",   -3.0,  ["drain", "quad"],    True),
+    ("intp", -5.0,  ["quad", "second"],   True),
+    ("outn", -2.9,  ["second", "latch"],  True),
+]
+PIN_X = {"inp": -2.0, "inn": 2.0, "clkc": 0.0, "clkc_b": 1.2}
+CLOCK_B_JOG = 37.0
 
+# Stubs of one net closer than a via pitch share the first one's Via2.
 spans = {}
-for channel, net, x, y in terminals:
+for channel, net, x, y, balanced in terminals:
     target = track_y(channel, net)
+    end = target
+    if balanced:
+        other = track_y(channel, mirrored(net))
+        if abs(other - y) > abs(target - y):
+            end = other
     short = 0.55 - abs(target - y)
     if short > 0:
         y += short if y > target else -short
-    vwire(top, "Metal2", x, y, target)
-    via2(top, x, target)
-    spans.setdefault((channel, net), []).append(x)
-for net, x, channels in link_x:
-    for channel in channels:
-        spans.setdefault((channel, net), []).append(x)
-        via3(top, x, track_y(channel, net))
-    low = min(track_y(channel, net) for channel in channels)
-    high = TOP_EDGE - 0.1 if net in ("inp", "inn", "clkc", "clkc_b") else max(track_y(channel, net) for channel in channels)
-    vwire(top, "Metal4", x, low, high)
-spans[("quad", "intp")].append(SPINE_X)
-spans[("quad", "intn")].append(-SPINE_X)
-spans[("logic", "dec")].append(2.4)
-spans[("logic", "clkc_b")] += [0.0, -0.6]
-for (channel, net), xs in spans.items():
-    hwire(top, "Metal3", track_y(channel, net), min(xs), max(xs))
+    vwire(top, "Metal2", x, y, end)
+    placed = spans.setdefault((channel, net), [])
+    if all(abs(x - other_x) > 0.3 for other_x in placed):
+        via2(top, x, target)
+    placed.append(x)
 
-# tail switch gate to the clkc column
-vwire(top, "Metal2", clock_pad[0], clock_pad[1], TOP_EDGE - 0.15)
-via2(top, clock_pad[0], TOP_EDGE - 0.15)
-hwire(top, "Metal3", TOP_EDGE - 0.15, clock_pad[0], 7.5)
-via3(top, 7.5, TOP_EDGE - 0.15)
+for net, x, channels, balanced in LINKS:
+    for side_net, side_x in ((net, x), (mirrored(net), -x)):
+        heights = [track_y(channel, side_net) for channel in channels]
+        if balanced:
+            heights += [track_y(channel, mirrored(side_net)) for channel in channels]
+        for channel in channels:
+            spans.setdefault((channel, side_net), []).append(side_x)
+            via3(top, side_x, track_y(channel, side_net))
+        vwire(top, "Metal4", side_x, min(heights), max(heights))
 
-# clkc_b from the upper edge
-clock_b_y = track_y("logic", "clkc_b")
+# pins of the input pair and clkc on Metal4
+for net, channel in (("inp", "gate"), ("inn", "gate"), ("clkc", "clock")):
+    via3(top, PIN_X[net], track_y(channel, net))
+    vwire(top, "Metal4", PIN_X[net], track_y(channel, net), TOP_EDGE - 0.1)
+    spans.setdefault((channel, net), []).append(PIN_X[net])
+
+# clkc_b on Metal5
+clock_b_y = track_y("second", "clkc_b")
 via3(top, 0, clock_b_y)
-around(top, "Metal4", 0, clock_b_y, 0.38, 0.38)
-around(top, "Via4", 0, clock_b_y, 0.19, 0.19)
-around(top, "Metal5", 0, clock_b_y, 0.2, 0.29)
-vwire(top, "Metal5", 0, clock_b_y, TOP_EDGE - 0.1)
+via4(top, 0, clock_b_y)
+vwire(top, "Metal5", 0, clock_b_y, CLOCK_B_JOG)
+hwire(top, "Metal5", CLOCK_B_JOG, 0, PIN_X["clkc_b"])
+vwire(top, "Metal5", PIN_X["clkc_b"], CLOCK_B_JOG, TOP_EDGE - 0.1)
+spans.setdefault(("second", "clkc_b"), []).append(0.0)
 
-# dec down to the lower edge
-via2(top, 2.4, track_y("logic", "dec"))
-vwire(top, "Metal2", 2.4, track_y("logic", "dec"), 0.1)
+spans[("quad", "intp")].append(CONTACT_X)
+spans[("quad", "intn")].append(-CONTACT_X)
+for (channel, net), xs in spans.items():
+    low, high = min(xs), max(xs)
+    if high - low < 0.6:
+        low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
+    hwire(top, "Metal3", track_y(channel, net), low, high)
 
 
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
+# Two vss columns join every vss rail and two vdd columns every vdd rail. The
+# stack on the precharge rail sits low on the rail, clear of the clkc track.
 
 def stack(x, y):
     via1(top, x, y)
@@ -593,20 +638,15 @@ def stack(x, y):
     around(top, "Metal3", x, y, 0.38, 0.38)
 
 
-# The vss column on the axis leaves a gap at the logic channel for the
-# clkc_b via, and two columns beside it bridge the gap.
-for y in (VSS_DRIVER, VSS_LOGIC, VSS_QUAD, VSS_INPUT, VSS_TOP):
-    stack(0, y)
-vwire(top, "Metal4", 0, VSS_DRIVER, VSS_LOGIC)
-vwire(top, "Metal4", 0, VSS_QUAD, VSS_TOP)
-for x in (-1.6, 1.6):
-    stack(x, VSS_LOGIC)
-    stack(x, VSS_QUAD)
-    vwire(top, "Metal4", x, VSS_LOGIC, VSS_QUAD)
-for x in (-11.3, 11.3):
-    for y in (VDD_DRIVER, VDD_LOGIC - 0.35):
-        stack(x, y)
-    vwire(top, "Metal4", x, VDD_DRIVER, VDD_LOGIC)
+VSS_COLUMN = 6.7
+VDD_COLUMN = 3.5
+for side in (-1, 1):
+    for y in (VSS_DRIVER, VSS_LATCH, VSS_QUAD, VSS_QUAD_HIGH):
+        stack(side * VSS_COLUMN, y)
+    vwire(top, "Metal4", side * VSS_COLUMN, VSS_DRIVER, VSS_QUAD_HIGH)
+    for y in (VDD_DRIVER, VDD_LOGIC, VDD_PRECHARGE - 0.35):
+        stack(side * VDD_COLUMN, y)
+    vwire(top, "Metal4", side * VDD_COLUMN, VDD_DRIVER, VDD_PRECHARGE - 0.35)
 
 
 # ------------------------------------------------------------------------------
@@ -628,10 +668,10 @@ for bit in range(6):
     via2(top, -stage_out[bit], MATCH_TRACK[bit])
     hwire(top, "Metal3", MATCH_TRACK[bit], -stage_out[bit], stage_gate[bit])
 
-label("dec", "Metal2", 2.4, 0.1)
+label("dec", "Metal2", DEC_X, 0.1)
 for net in ("inp", "inn", "clkc"):
-    label(net, "Metal4", pin_x[net], TOP_EDGE - 0.1)
-label("clkc_b", "Metal5", pin_x["clkc_b"], TOP_EDGE - 0.1)
+    label(net, "Metal4", PIN_X[net], TOP_EDGE - 0.1)
+label("clkc_b", "Metal5", PIN_X["clkc_b"], TOP_EDGE - 0.1)
 label("vdd", "Metal1", driver_left + 0.5, VDD_DRIVER)
 label("vss", "Metal1", driver_left + 0.5, VSS_DRIVER)
 
