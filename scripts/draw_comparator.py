@@ -159,32 +159,6 @@ def mirrored(net):
 # Heights
 # ------------------------------------------------------------------------------
 
-VSS_DRIVER = 3.6      # rail centres
-VDD_DRIVER = 9.8
-VSS_LATCH = 13.9
-VDD_LOGIC = 21.2
-VSS_QUAD = 29.05
-VSS_QUAD_HIGH = 34.9
-VDD_PRECHARGE = 36.3
-TOP_EDGE = 47.5
-
-N_TOP = 5.7           # driver band
-GATE_Y = 6.05
-P_BOTTOM = 6.4
-LOW_TRACK = [0.7 + 0.45 * bit for bit in range(6)]
-MATCH_TRACK = [4.2 + 0.45 * bit for bit in range(6)]
-HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
-
-LATCH_N_TOP = 15.2    # device edges that face a channel
-LATCH_P_BOTTOM = 19.2
-SECOND_P_TOP = 22.5
-SECOND_N_BOTTOM = 27.3
-QUAD_LOW_TOP = 30.3
-QUAD_HIGH_BOTTOM = 33.63
-PRECHARGE_TOP = 38.0
-PAIR_BOTTOM = 41.4
-
-
 def tracks(first, pitch, *rows):
     """Track heights from the bottom up; nets joined by | share a height, one in each half."""
     heights = {}
@@ -194,16 +168,43 @@ def tracks(first, pitch, *rows):
     return heights
 
 
-# The quad and drain channels have the same n1 to p1 spacing, so the n1 and p1
-# links between them have the same length. clkc has a track of its own under
-# the precharge row, away from n1 and p1.
+VSS_DRIVER = 3.6      # driver band
+VDD_DRIVER = 9.8
+N_TOP = 5.7
+GATE_Y = 6.05
+P_BOTTOM = 6.4
+LOW_TRACK = [0.7 + 0.45 * bit for bit in range(6)]
+MATCH_TRACK = [4.2 + 0.45 * bit for bit in range(6)]
+HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
+
+VSS_LATCH = 13.9      # latch and second stage, rail centres and the
+LATCH_N_TOP = 15.2    # device edges that face a channel
+LATCH_P_BOTTOM = 19.2
+VDD_LOGIC = 21.2
+SECOND_P_TOP = 22.5
+SECOND_N_BOTTOM = 27.3
+VSS_QUAD = 29.05
+
+QUAD_LOW_TOP = 30.3   # quad, precharge row and input pair, each on the one below
+QUAD_PITCH = 0.8
+QUAD_TRACKS = tracks(QUAD_LOW_TOP + 0.75, QUAD_PITCH, "p1", "intp", "intn", "n1")
+QUAD_HIGH_BOTTOM = QUAD_TRACKS["n1"] + 0.78
+VSS_QUAD_HIGH = QUAD_HIGH_BOTTOM + 1.27
+VDD_PRECHARGE = VSS_QUAD_HIGH + 1.4
+PRECHARGE_TOP = VDD_PRECHARGE + 1.7
+DRAIN_TRACKS = tracks(PRECHARGE_TOP + 0.8, 0.9, "p1", "tail", "n1")
+PAIR_BOTTOM = DRAIN_TRACKS["n1"] + 0.8
+GATE_TRACKS = tracks(PAIR_BOTTOM + 4.85, 0.6, "inn", "inp")
+TOP_EDGE = GATE_TRACKS["inp"] + 0.65
+
+# clkc has a track of its own under the precharge row, away from n1 and p1.
 CHANNELS = {
     "latch":  tracks(16.0, 0.8, "qb", "rst_n|set_n", "q", "outn|outp"),
     "second": tracks(23.3, 0.8, "clkc_b", "tail2", "outp", "outn", "intp|intn"),
-    "quad":   tracks(31.05, 0.6, "p1", "intp", "intn", "n1"),
-    "clock":  {"clkc": 36.62},
-    "drain":  tracks(38.8, 0.9, "p1", "tail", "n1"),
-    "gate":   tracks(46.25, 0.6, "inn", "inp"),
+    "quad":   QUAD_TRACKS,
+    "clock":  {"clkc": round(PRECHARGE_TOP - 1.05, 3)},
+    "drain":  DRAIN_TRACKS,
+    "gate":   GATE_TRACKS,
 }
 
 
@@ -426,7 +427,7 @@ box(half, "NWell", -6.6, VDD_PRECHARGE - 0.74, -3.2, PRECHARGE_TOP + 0.31)
 # outer edge, bits 1 and 0 by Metal3 under the array.
 
 UNIT_PITCH = 0.8
-ROW_PITCH = 0.55
+ROW_PITCH = 0.52
 ARRAY_OUTER = -14.8
 COLUMNS = 8
 ROW_BITS = [None, 3, 4, 4, 5, 5, 5, 5]
@@ -436,8 +437,8 @@ CONTACT_X = -7.0
 
 contact_y = track_y("quad", "intp")
 row_y = [contact_y + 0.255 + ROW_PITCH * row for row in range(len(ROW_BITS))]
-bar_bottom, bar_top = row_y[0] - 0.405, row_y[0] - 0.105
-EXIT_TRACK = {1: bar_bottom - 0.5, 0: bar_bottom - 0.95}
+bar_bottom, bar_top = row_y[0] - 0.265, row_y[0] - 0.105
+EXIT_TRACK = {1: bar_bottom - 0.64, 0: bar_bottom - 1.09}
 
 
 def column_x(column):
@@ -570,7 +571,7 @@ LINKS = [
     ("outn", -2.9,  ["second", "latch"],  True),
 ]
 PIN_X = {"inp": -2.0, "inn": 2.0, "clkc": 0.0, "clkc_b": 1.2}
-CLOCK_B_JOG = 37.0
+CLOCK_B_JOG = VDD_PRECHARGE + 0.7
 
 # Stubs of one net closer than a via pitch share the first one's Via2.
 spans = {}
