@@ -628,26 +628,29 @@ for (channel, net), xs in spans.items():
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
-# Two vss columns join every vss rail and two vdd columns every vdd rail. The
-# stack on the precharge rail sits low on the rail, clear of the clkc track.
+# Two vss columns join every vss rail and two vdd columns every vdd rail, on
+# Metal5: on Metal4 beside the links they added about 0.9 fF to each of n1,
+# p1, outn and outp. The stack on the precharge rail sits low on the rail,
+# clear of the clkc track.
 
 def stack(x, y):
     via1(top, x, y)
     via2(top, x, y)
     via3(top, x, y)
+    via4(top, x, y)
     around(top, "Metal2", x, y, 0.38, 0.38)
     around(top, "Metal3", x, y, 0.38, 0.38)
 
 
 VSS_COLUMN = 6.7
-VDD_COLUMN = 3.5
+VDD_COLUMN = 4.0
 for side in (-1, 1):
     for y in (VSS_DRIVER, VSS_LATCH, VSS_QUAD, VSS_QUAD_HIGH):
         stack(side * VSS_COLUMN, y)
-    vwire(top, "Metal4", side * VSS_COLUMN, VSS_DRIVER, VSS_QUAD_HIGH)
+    vwire(top, "Metal5", side * VSS_COLUMN, VSS_DRIVER, VSS_QUAD_HIGH)
     for y in (VDD_DRIVER, VDD_LOGIC, VDD_PRECHARGE - 0.35):
         stack(side * VDD_COLUMN, y)
-    vwire(top, "Metal4", side * VDD_COLUMN, VDD_DRIVER, VDD_PRECHARGE - 0.35)
+    vwire(top, "Metal5", side * VDD_COLUMN, VDD_DRIVER, VDD_PRECHARGE - 0.35)
 
 
 # ------------------------------------------------------------------------------
