@@ -6,11 +6,6 @@
 # placed twice, the second copy mirrored about x = 0, so intp and intn, the
 # two trim arrays and every bit line pair are mirror images. Only the nets
 # that cross the axis and the single devices on it are drawn in the top cell.
-#
-# From the top edge down: input pair, drain channel, precharge row with the
-# tail switch, cross quad with the trim arrays at its sides, second stage,
-# output latch, bit line drivers. Every stage sits against the channel that
-# carries its nets, and the clock lines stay in the upper part.
 
 import os
 
@@ -168,34 +163,37 @@ def tracks(first, pitch, *rows):
     return heights
 
 
-VSS_DRIVER = 3.6      # driver band
-VDD_DRIVER = 9.8
-N_TOP = 5.7
-GATE_Y = 6.05
-P_BOTTOM = 6.4
-LOW_TRACK = [0.7 + 0.45 * bit for bit in range(6)]
-MATCH_TRACK = [4.2 + 0.45 * bit for bit in range(6)]
-HIGH_TRACK = [10.75 + 0.45 * bit for bit in range(6)]
+# driver band
+VSS_DRIVER       = 3.6
+N_TOP            = 5.7
+GATE_Y           = 6.05
+P_BOTTOM         = 6.4
+VDD_DRIVER       = 9.8
+LOW_TRACK        = [0.7 + 0.45 * bit for bit in range(6)]
+MATCH_TRACK      = [4.2 + 0.45 * bit for bit in range(6)]
+HIGH_TRACK       = [10.75 + 0.45 * bit for bit in range(6)]
 
-VSS_LATCH = 13.9      # latch and second stage, rail centres and the
-LATCH_N_TOP = 15.2    # device edges that face a channel
-LATCH_P_BOTTOM = 19.2
-VDD_LOGIC = 21.2
-SECOND_P_TOP = 22.5
-SECOND_N_BOTTOM = 27.3
-VSS_QUAD = 29.05
+# latch and second stage: rail centres and device edges facing a channel
+VSS_LATCH        = 13.9
+LATCH_N_TOP      = 15.2
+LATCH_P_BOTTOM   = 19.2
+VDD_LOGIC        = 21.2
+SECOND_P_TOP     = 22.5
+SECOND_N_BOTTOM  = 27.3
+VSS_QUAD         = 29.05
 
-QUAD_LOW_TOP = 30.3   # quad, precharge row and input pair, each on the one below
-QUAD_PITCH = 0.8
-QUAD_TRACKS = tracks(QUAD_LOW_TOP + 0.75, QUAD_PITCH, "p1", "intp", "intn", "n1")
+# quad, precharge row and input pair, each stacked on the one below
+QUAD_LOW_TOP     = 30.3
+QUAD_PITCH       = 0.8
+QUAD_TRACKS      = tracks(QUAD_LOW_TOP + 0.75, QUAD_PITCH, "p1", "intp", "intn", "n1")
 QUAD_HIGH_BOTTOM = QUAD_TRACKS["n1"] + 0.78
-VSS_QUAD_HIGH = QUAD_HIGH_BOTTOM + 1.27
-VDD_PRECHARGE = VSS_QUAD_HIGH + 1.4
-PRECHARGE_TOP = VDD_PRECHARGE + 1.7
-DRAIN_TRACKS = tracks(PRECHARGE_TOP + 0.8, 0.9, "p1", "tail", "n1")
-PAIR_BOTTOM = DRAIN_TRACKS["n1"] + 0.8
-GATE_TRACKS = tracks(PAIR_BOTTOM + 4.85, 0.6, "inn", "inp")
-TOP_EDGE = GATE_TRACKS["inp"] + 0.65
+VSS_QUAD_HIGH    = QUAD_HIGH_BOTTOM + 1.27
+VDD_PRECHARGE    = VSS_QUAD_HIGH + 1.4
+PRECHARGE_TOP    = VDD_PRECHARGE + 1.7
+DRAIN_TRACKS     = tracks(PRECHARGE_TOP + 0.8, 0.9, "p1", "tail", "n1")
+PAIR_BOTTOM      = DRAIN_TRACKS["n1"] + 0.8
+GATE_TRACKS      = tracks(PAIR_BOTTOM + 4.85, 0.6, "inn", "inp")
+TOP_EDGE         = GATE_TRACKS["inp"] + 0.65
 
 # clkc has a track of its own under the precharge row, away from n1 and p1.
 CHANNELS = {
@@ -561,8 +559,8 @@ vwire(top, "Metal2", DEC_X, max(t[3] for t in decs), 0.1)
 # ------------------------------------------------------------------------------
 # Links between channels run on Metal4 at these x (left net, mirrored on the
 # right). A balanced link is as long as its mirror image's. clkc comes down
-# the axis to its track under the precharge row. clkc_b runs on Metal5, off the axis past
-# clkc and then down the axis to the second stage.
+# the axis to its track under the precharge row. clkc_b runs on Metal5, off
+# the axis beside clkc and then down the axis to the second stage.
 
 LINKS = [
     # net    x      channels              balanced
@@ -628,10 +626,10 @@ for (channel, net), xs in spans.items():
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
-# Two vss columns join every vss rail and two vdd columns every vdd rail, on
-# Metal5: on Metal4 beside the links they added about 0.9 fF to each of n1,
-# p1, outn and outp. The stack on the precharge rail sits low on the rail,
-# clear of the clkc track.
+# Two vss columns join every vss rail and two vdd columns every vdd rail. They
+# run on Metal5, because on Metal4 beside the links they added about 0.9 fF to
+# each of n1, p1, outn and outp. The stack on the precharge rail sits low on
+# the rail, clear of the clkc track.
 
 def stack(x, y):
     via1(top, x, y)
