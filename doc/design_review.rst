@@ -98,8 +98,13 @@ took, and the bench or test that covers it.
      - Two minimum-length switches and the cal switch leak 0.65 to 0.85 LSB of
        droop at ff_hot.
      - medium
-     - Sampling, cal and reset switches are long-channel and sized against
-       leakage at ff_hot.
+     - The plan's long-channel switches were not taken, because long lv
+       devices in this kit have the lower threshold and leak more (design
+       failures 1.1). Every switch is a stack of minimum-length devices sized
+       against leakage at ff_hot. The inner node of each sampling stack is
+       held at vss in hold, and the cal and reset switches sit on middle nodes
+       that a plate reaches only through its own stack (design failures 1.2
+       and 1.4).
      - hold_droop with the input stepped to the opposite extreme.
    * - R12
      - A full 2 Vpp tone clips through the top-plate attenuation (43.6 dB at
