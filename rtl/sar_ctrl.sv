@@ -89,7 +89,7 @@ module sar_ctrl (
             code     <= 10'd0;
             smp      <= 1'b0;
             cal      <= 1'b1;
-            topreset <= 1'b0;
+            topreset <= 1'b1;
             cmp_en   <= 1'b1;
             trim     <= MID_TRIM;
             data     <= 10'd0;
@@ -101,7 +101,7 @@ module sar_ctrl (
             if (cal) begin
                 case (count)
 
-                    // top plates to vss, bottom plates low
+                    // top plates stay at vss, bottom plates low
                     5'd0: begin
                         topreset <= 1'b1;
                         cmp_en   <= 1'b0;
