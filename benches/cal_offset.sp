@@ -16,10 +16,11 @@ cal_offset: comparator trip point before and after start-up calibration
 .param period=385n
 .param vcm=0.5
 .param vos=0
-.param step_start=6m step_floor=20u step_periods=5
-.param release=30
-.param restart=52
-.param stop=92
+.param step_start=12m step_floor=20u step_periods=2
+.param trim_step_start=2.5m trim_step_periods=2
+.param release=24
+.param restart=46
+.param stop=69
 
 * ------------------------------------------------------------------------------
 * Supply, clock and reset
@@ -35,27 +36,34 @@ vreset rst_src 0 pwl(0 0 {(release+0.25)*period} 0 {(release+0.25)*period+1n} {v
 rreset rst_src rst_n 1k
 
 * ------------------------------------------------------------------------------
-* Tracking loop
+* Tracking loops
 * ------------------------------------------------------------------------------
-* track integrates -step for dec high and +step for dec low, over the periods in
-* which the comparator is enabled. The step decays by e every step_periods
-* periods from the start of each search, down to step_floor.
+* Each loop integrates -step for dec high and +step for dec low, over the
+* periods in which the comparator is enabled. track runs while the controller
+* is held in reset and track_cal from cal_done on, starting from zero. The
+* step decays by e every step_periods periods from the start of each search,
+* down to step_floor. The search in reset covers about 30 mV, and the one after
+* calibration about 6 mV, because the residual is small. A residual beyond
+* that range still reads well above the limit.
 
 vfirst first 0 pwl(0 1 {release*period} 1 {release*period+1n} 0)
 bstep step 0 v = v(first) * max({step_start}*exp(-time/({step_periods}*{period})), {step_floor})
-+ + (1 - v(first)) * max({step_start}*exp(-max(time-{restart}*period, 0)/({step_periods}*{period})), {step_floor})
-benable enable 0 v = max(v(first), v(cal_done)/v(vdd))
-btrack 0 track i = v(enable) * v(cmp_en)/v(vdd) * v(step)/{period} * (1 - 2*v(dec)/v(vdd))
++ + (1 - v(first)) * max({trim_step_start}*exp(-max(time-{restart}*period, 0)/({trim_step_periods}*{period})), {step_floor})
+bdone done_level 0 v = v(cal_done)/v(vdd)
+btrack 0 track i = v(first) * v(cmp_en)/v(vdd) * v(step)/{period} * (1 - 2*v(dec)/v(vdd))
+btrack_cal 0 track_cal i = v(done_level) * v(cmp_en)/v(vdd) * v(step)/{period} * (1 - 2*v(dec)/v(vdd))
 ctrack track 0 1
 rtrack track 0 1e12
+ctrack_cal track_cal 0 1
+rtrack_cal track_cal 0 1e12
 
 * ------------------------------------------------------------------------------
 * Comparator inputs
 * ------------------------------------------------------------------------------
 * 1 kOhm source with the 2 pF top plate of each array.
 
-binp inp_src 0 v = {vcm} + ({vos} + v(enable)*v(track))/2
-binn inn_src 0 v = {vcm} - ({vos} + v(enable)*v(track))/2
+binp inp_src 0 v = {vcm} + ({vos} + v(first)*v(track) + v(done_level)*v(track_cal))/2
+binn inn_src 0 v = {vcm} - ({vos} + v(first)*v(track) + v(done_level)*v(track_cal))/2
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 cinp inp 0 2p
@@ -76,11 +84,15 @@ xctrl clkl rst_n dec smp cal topreset cmp_en
 
 btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3)>v(vdd)/2)*8
 + + (v(trim2)>v(vdd)/2)*4 + (v(trim1)>v(vdd)/2)*2 + (v(trim0)>v(vdd)/2)
-bdone done_level 0 v = v(cal_done)/v(vdd)
 
 * The output latch starts set, because an operating point can leave it midway.
 .ic v(xcomp.q)={vdd} v(xcomp.qb)=0
 
+* The charge tolerance is cut from ngspice's 1e-14 C to 1e-15 C, below the
+* charge that the comparator's latch nodes swing. With the default the step
+* control did not see them, a latch at its trip point flipped within one long
+* step, and some runs stopped there with 'timestep too small'.
+.options chgtol=1e-15
 .tran 1n {stop*period} 0 2n
 
 * ------------------------------------------------------------------------------
@@ -92,11 +104,11 @@ bdone done_level 0 v = v(cal_done)/v(vdd)
 .meas tran cal_done_s when v(done_level)=0.5 rise=1 td={(release+1)*period}
 .meas tran trim_code find v(trim_code) at={(stop-1)*period}
 .meas tran untrimmed_v avg v(track) from={(release-13)*period} to={release*period}
-.meas tran trimmed_v avg v(track) from={(stop-13)*period} to={stop*period}
-.meas tran trimmed_pp pp v(track) from={(stop-13)*period} to={stop*period}
+.meas tran trimmed_v avg v(track_cal) from={(stop-13)*period} to={stop*period}
+.meas tran trimmed_pp pp v(track_cal) from={(stop-13)*period} to={stop*period}
 .meas tran untrimmed_offset_mv param='untrimmed_v*1000'
 .meas tran residual_offset_mv param='abs(trimmed_v)*1000 + 0*cal_done_s'
 
-.save v(track) v(dec) v(trim_code) v(done_level) v(inp) v(inn)
+.save v(track) v(track_cal) v(dec) v(trim_code) v(done_level) v(inp) v(inn)
 
 .end

@@ -11,8 +11,8 @@ trim_hold: comparator trip point with the trim bits held at a fixed code
 .param hold_code=32
 .param period=385n
 .param vcm=0.5
-.param step_start=6m step_floor=20u step_periods=10
-.param stop=65
+.param step_start=6m step_floor=20u step_periods=3
+.param stop=32
 
 * ------------------------------------------------------------------------------
 * Supply and clock
@@ -95,9 +95,10 @@ btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3
 * The output latch starts set, because an operating point can leave it midway.
 .ic v(xcomp.q)={vdd} v(xcomp.qb)=0
 
-* The maximum step is 1 ns, because with 2 ns one sample at 125 C stopped with
-* 'timestep too small' on node vdd at an evaluation edge.
-.tran 1n {stop*period} 0 1n
+* The charge tolerance is cut to 1e-15 C, as in cal_offset, so that the step
+* control sees the latch nodes of the comparator.
+.options chgtol=1e-15
+.tran 1n {stop*period} 0 2n
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -66,7 +66,10 @@ integration method (at ss_cold, +0.32 mV with gear at 2 ns, -0.65 mV with
 trap) while only 17 pA leaves the plate. A scratch copy of the array with
 plain capacitors read 0.27 LSB of droop at ff_hot where the bench reads 0.19
 LSB. This error of about 0.1 LSB stays in every bench that measures a held
-plate, and the droop row keeps its margin against it.
+plate, and the droop row keeps its margin against it. Ammeters between the
+switch and the plates later showed that the printed droop at tt (0.09 LSB)
+and ss_cold (0.16 LSB) is this artefact alone, and that the leakage at ff_hot
+is 0.30 LSB (hold droop mechanism record).
 
 2. Comparator
 =============
@@ -136,6 +139,19 @@ subcircuit includes it, so an unbuilt controller stops ngspice at parse time.
 The gate-level power run stopped with 'timestep too small' at 2.1 us, on a
 clock edge, with a maximum step of 5 or 10 ns. It runs with 2 ns.
 
+3.3 Top plates floated in reset
+-------------------------------
+
+The register held topreset low in reset, and d_cosim holds every output at 0
+through the operating point, so both top plates floated and the operating
+point of dc_codes and of the power bench converged only through ngspice's
+transient fallback. The register now holds topreset high in reset, and the
+co-simulation view forces cal, topreset, trim5, dp[9:0] and cal_done to
+their reset values while rst_n is low. Forcing cmp_en high as well put the
+comparator in evaluation at the operating point with its latch at the
+metastable point, and every cal_offset run then stopped at its first time
+step, so cmp_en is not forced (reset operating point record).
+
 4. Benches
 ==========
 
@@ -155,3 +171,17 @@ a step in a behavioural source. One sample at ff_hot stopped with 'timestep
 too small' while the comparator sat at its trip point. The current is now
 linear in v(dec), which is a full-swing logic level anyway, and the same
 sample runs through.
+
+4.3 Step control did not see the latch nodes
+--------------------------------------------
+
+cal_offset runs on other mismatch draws, the held-code bench at 125 C and,
+after the controller's reset change, the gate-level power run stopped with
+'timestep too small' while a latch flipped from an almost balanced state.
+The truncation error of a capacitor is judged against the larger of its
+charge and chgtol, whose default of 1e-14 C lies above the few fC that the
+latch nodes swing, so the step grew beyond 0.6 ns across a flip. A failed
+step restarts the Newton iteration from the iterate that diverged, which the
+PSP models read, so every retry failed as well. cal_offset and trim_hold now
+set chgtol=1e-15 and power_logic 1e-16 (calibration convergence record).
+The stops of 3.2 and 4.2 were earlier cases of the same cause.

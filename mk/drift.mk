@@ -1,19 +1,26 @@
 # ==============================================================================
-# drift.mk               calibrate at -40 C, measure the trip point at 125 C
+# drift.mk               offset drift of a held trim code with temperature
 # ==============================================================================
 
 DRIFT_DIR      ?= /tmp/drift/run
-DRIFT_SAMPLES  ?= 10
+DRIFT_SAMPLES  ?= 20
+DRIFT_JOBS     ?= 4
+WARM_DIR       ?= /tmp/drift/warm
+WARM_TEMP      ?= 77
 
-.PHONY: drift drift-hold
+.PHONY: drift drift-hold drift-warm
 
-# About 50 minutes on two cores: ten signoff cal_offset samples at -40 C (and
-# the two planted-offset runs that come with the bench), then a held-code and
-# a fresh calibration run of every sample at 125 C.
+# Calibrates every sample at -40 C through signoff (with the two planted-offset
+# runs of the bench), then runs its held-code and a fresh calibration at 125 C.
 drift: cosim
-	python3 -m sarmeas.drift --out $(DRIFT_DIR) --samples $(DRIFT_SAMPLES) --jobs 2
+	python3 -m sarmeas.drift --out $(DRIFT_DIR) --samples $(DRIFT_SAMPLES) --jobs $(DRIFT_JOBS)
 
 # Repeats the held-code runs of the last drift run, after a change to
 # benches/trim_hold.sp, and keeps its cold and fresh hot calibrations.
 drift-hold: cosim
-	python3 -m sarmeas.drift --out $(DRIFT_DIR) --samples $(DRIFT_SAMPLES) --jobs 2 --hold-only
+	python3 -m sarmeas.drift --out $(DRIFT_DIR) --samples $(DRIFT_SAMPLES) --jobs $(DRIFT_JOBS) --hold-only
+
+# Calibrates at 27 C and measures at WARM_TEMP, the allowed change above it.
+drift-warm: cosim
+	python3 -m sarmeas.drift --out $(WARM_DIR) --samples $(DRIFT_SAMPLES) --jobs $(DRIFT_JOBS) \
+	    --cal-temp 27 --measure-temp $(WARM_TEMP)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -19,6 +20,7 @@ HOLD_DECK = Path("benches/trim_hold.sp")
 COLD_C = -40
 HOT_C = 125
 LIMIT_MV = 2.5
+SIGMAS = 3
 RUN_MINUTES = 30
 
 SAMPLE_FOLDER = re.compile(r"sample_(\d+)$")
@@ -43,10 +45,11 @@ class Sample:
     hot_trip_mv: float = 0.0
     fresh_code: int = 0
     fresh_trip_mv: float = 0.0
+    span_c: float = HOT_C - COLD_C
 
     @property
     def drift_uv_per_c(self):
-        return 1000 * (self.hot_trip_mv - self.cold_trip_mv) / (HOT_C - COLD_C)
+        return 1000 * (self.hot_trip_mv - self.cold_trip_mv) / self.span_c
 
 
 # ------------------------------------------------------------------------------
@@ -94,8 +97,8 @@ def at_temperature(deck, celsius, cells):
     if len(TEMP_LINE.findall(deck)) != 1 or len(CELLS_LINE.findall(deck)) != 1:
         raise DriftError("the deck has no single .temp line and cells include")
     title, rest = deck.split("\n", 1)
-    rest = CELLS_LINE.sub(f'.include "{cells}"', TEMP_LINE.sub(f".temp {celsius}", rest))
-    return TITLE_TEMP.sub(f"{celsius} C", title) + "\n" + rest
+    rest = CELLS_LINE.sub(f'.include "{cells}"', TEMP_LINE.sub(f".temp {celsius:g}", rest))
+    return TITLE_TEMP.sub(f"{celsius:g} C", title) + "\n" + rest
 
 
 def hold_deck(run_deck, hold_text, code, celsius, cells):
@@ -131,24 +134,24 @@ def ngspice(deck_text, folder, init_folder):
     return text
 
 
-def cold_runs(out, count, jobs):
-    """Calibrate at COLD_C through signoff and return the samples, sorted by number."""
+def cold_runs(out, count, jobs, cal_c=COLD_C, span_c=HOT_C - COLD_C):
+    """Calibrate at cal_c through signoff and return the samples, sorted by number."""
     folder = out / "cold"
-    command = ["signoff", "sim", CONFIG, "cal_offset", "--corner", "tt", "--at", f"temp={COLD_C}",
+    command = ["signoff", "sim", CONFIG, "cal_offset", "--corner", "tt", "--at", f"temp={cal_c:g}",
                "--samples", str(count), "-j", str(jobs), "--out", str(folder)]
     with open(out / "cold.log", "w") as log:
         subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    return cold_samples(out, count)
+    return cold_samples(out, count, span_c)
 
 
-def cold_samples(out, count):
+def cold_samples(out, count, span_c=HOT_C - COLD_C):
     """The samples of a finished cold run, sorted by number."""
     samples = []
     for run in sorted((out / "cold" / "spec" / "cal_offset").glob("*sample_*")):
         match = SAMPLE_FOLDER.search(run.name)
         if not match or not (run / "run.log").is_file():
             continue
-        sample = Sample(int(match[1]), seed_of((run / "run.sp").read_text()), run)
+        sample = Sample(int(match[1]), seed_of((run / "run.sp").read_text()), run, span_c=span_c)
         try:
             sample.cold_code, sample.cold_trip_mv = calibration((run / "run.log").read_text(errors="replace"))
         except DriftError as error:
@@ -159,21 +162,21 @@ def cold_samples(out, count):
     return sorted(samples, key=lambda sample: sample.number)
 
 
-def hot_runs(out, samples, jobs, calibrate=True):
-    """The held-code and the fresh calibration run of every sample at HOT_C, jobs at a time.
+def hot_runs(out, samples, jobs, calibrate=True, measure_c=HOT_C):
+    """The held-code and the fresh calibration run of every sample at measure_c, jobs at a time.
     Without calibrate, the fresh calibrations already in out are read instead of run."""
     init_folder = out / "cold" / "spice"
     hold_text = HOLD_DECK.read_text()
 
     def hold(sample):
         run_deck = (sample.folder / "run.sp").read_text()
-        deck = hold_deck(run_deck, hold_text, sample.cold_code, HOT_C, sample.folder / "cells.spice")
+        deck = hold_deck(run_deck, hold_text, sample.cold_code, measure_c, sample.folder / "cells.spice")
         text = ngspice(deck, out / "hot_hold" / f"sample_{sample.number}", init_folder)
         sample.hot_trip_mv = held_trip(text, sample.cold_code)
 
     def fresh(sample):
         run_deck = (sample.folder / "run.sp").read_text()
-        deck = at_temperature(run_deck, HOT_C, sample.folder / "cells.spice")
+        deck = at_temperature(run_deck, measure_c, sample.folder / "cells.spice")
         text = ngspice(deck, out / "hot_cal" / f"sample_{sample.number}", init_folder)
         sample.fresh_code, sample.fresh_trip_mv = calibration(text)
 
@@ -200,20 +203,31 @@ def hot_runs(out, samples, jobs, calibrate=True):
 # Figures
 # ------------------------------------------------------------------------------
 
-def summary(samples, limit_mv=LIMIT_MV):
-    """Worst hot residual, count over the limit, worst drift, and the temperature change that keeps every sample within the limit."""
-    if not samples:
-        raise DriftError("there are no samples to summarize")
+def summary(samples, limit_mv=LIMIT_MV, sigmas=SIGMAS):
+    """Worst residual with the held code, count over the limit, the drift rates, and the
+    temperature change allowed since cal_done, for the worst sample and for a drift rate
+    of sigmas standard deviations beyond the mean after the worst calibration residual."""
+    if len(samples) < 2:
+        raise DriftError(f"{len(samples)} samples give no spread of the drift")
     worst = max(samples, key=lambda sample: abs(sample.hot_trip_mv))
     steepest = max(samples, key=lambda sample: abs(sample.drift_uv_per_c))
     allowed = min(((limit_mv - abs(sample.cold_trip_mv)) * 1000 / abs(sample.drift_uv_per_c)
                    for sample in samples if sample.drift_uv_per_c), default=float("inf"))
+    rates = [sample.drift_uv_per_c for sample in samples]
+    mean = sum(rates) / len(rates)
+    sigma = math.sqrt(sum((rate - mean) ** 2 for rate in rates) / (len(rates) - 1))
+    worst_cal_mv = max(abs(sample.cold_trip_mv) for sample in samples)
+    projected = abs(mean) + sigmas * sigma
     return {
         "worst_hot_residual_mv": abs(worst.hot_trip_mv),
         "worst_hot_seed": worst.seed,
         "samples_over_limit": sum(abs(sample.hot_trip_mv) > limit_mv for sample in samples),
         "worst_drift_uv_per_c": abs(steepest.drift_uv_per_c),
+        "mean_drift_uv_per_c": mean,
+        "sigma_drift_uv_per_c": sigma,
+        "worst_cal_residual_mv": worst_cal_mv,
         "allowed_change_c": allowed,
+        "allowed_change_projected_c": (limit_mv - worst_cal_mv) * 1000 / projected if projected else float("inf"),
     }
 
 
@@ -231,13 +245,19 @@ def report(samples):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m sarmeas.drift",
-                                     description=f"Calibrate at {COLD_C} C, then measure the trip point at {HOT_C} C.")
+                                     description="Calibrate at one temperature, then measure the trip point at another.")
     parser.add_argument("--out", type=Path, default=Path("/tmp/drift/run"), help="run folder, emptied first")
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--cal-temp", type=float, default=COLD_C, help="calibration temperature in C")
+    parser.add_argument("--measure-temp", type=float, default=HOT_C, help="temperature of the held-code run in C")
     parser.add_argument("--hold-only", action="store_true",
                         help="keep the cold and fresh hot calibrations in --out and repeat only the held-code runs")
     options = parser.parse_args(arguments)
+    span_c = options.measure_temp - options.cal_temp
+    if span_c == 0:
+        print("drift: the calibration and measurement temperatures are the same", file=sys.stderr)
+        return 1
 
     if not options.hold_only:
         shutil.rmtree(options.out, ignore_errors=True)
@@ -245,10 +265,10 @@ def main(arguments=None):
     out = options.out.resolve()
     try:
         if options.hold_only:
-            samples = cold_samples(out, options.samples)
+            samples = cold_samples(out, options.samples, span_c)
         else:
-            samples = cold_runs(out, options.samples, options.jobs)
-        hot_runs(out, samples, options.jobs, calibrate=not options.hold_only)
+            samples = cold_runs(out, options.samples, options.jobs, options.cal_temp, span_c)
+        hot_runs(out, samples, options.jobs, calibrate=not options.hold_only, measure_c=options.measure_temp)
         print(report(samples))
     except (DriftError, OSError) as error:
         print(f"drift: {error}", file=sys.stderr)

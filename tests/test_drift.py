@@ -133,9 +133,35 @@ def test_summary_picks_worst_in_either_order():
         assert figures["worst_drift_uv_per_c"] == pytest.approx(2800 / 165)
 
 
-def test_summary_of_nothing_fails():
+def test_summary_projects_the_spread():
+    # Rates of +10, -10 and +30 uV/C over a span of 100 C: mean 10, sigma 20.
+    samples = [Sample(number, seed=number, folder=Path("."), cold_trip_mv=cold, hot_trip_mv=cold + rate / 10,
+                      span_c=100)
+               for number, cold, rate in [(1, 0.4, 10), (2, -0.2, -10), (3, 0.1, 30)]]
+    for order in (samples, samples[::-1]):
+        figures = summary(order)
+        assert figures["mean_drift_uv_per_c"] == pytest.approx(10)
+        assert figures["sigma_drift_uv_per_c"] == pytest.approx(20)
+        assert figures["worst_cal_residual_mv"] == pytest.approx(0.4)
+        # (2.5 - 0.4) mV over 10 + 3 x 20 uV/C
+        assert figures["allowed_change_projected_c"] == pytest.approx(2100 / 70)
+        # the worst sample is number 3: (2.5 - 0.1) mV over 30 uV/C
+        assert figures["allowed_change_c"] == pytest.approx(2400 / 30)
+
+
+def test_drift_rate_follows_the_span():
+    assert Sample(1, seed=1, folder=Path("."), cold_trip_mv=0.2, hot_trip_mv=0.7, span_c=50).drift_uv_per_c == \
+        pytest.approx(10)
+
+
+@pytest.mark.parametrize("count", [0, 1])
+def test_summary_without_a_spread_fails(count):
     with pytest.raises(DriftError):
-        summary([])
+        summary([sample(1, 0.1, 0.5)] * count)
+
+
+def test_same_temperatures_fail(tmp_path):
+    assert main(["--out", str(tmp_path), "--cal-temp", "27", "--measure-temp", "27"]) == 1
 
 
 def test_hold_only_without_earlier_runs_fails(tmp_path):
