@@ -53,7 +53,9 @@ Rlo   vss dlo {rlogic}
 * Front end
 * ------------------------------------------------------------------------------
 
-Xsw   vinp vinn topp topn smp cal topreset vdd vss sample_switch
+Xsw   vinp vinn swp swn smp cal topreset vdd vss sample_switch
+Vqp   swp topp 0
+Vqn   swn topn 0
 Xdac  topp topn dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi
 +     dhi dlo dlo dlo dlo dlo dlo dlo dlo dlo vref vdd vss cdac
 
@@ -65,7 +67,7 @@ Xcmpn topn vss cparasitic c=5f
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(vinp) v(vinn) v(topp) v(topn) v(smp) v(cal) v(topreset) v(vdd) v(vss)
+.save v(vinp) v(vinn) v(topp) v(topn) v(smp) v(cal) v(topreset) v(vdd) v(vss) i(vqp) i(vqn)
 + v(xsw.smpb) v(xsw.park) v(xsw.park1) v(xsw.midp) v(xsw.midn) v(xsw.cal1) v(xsw.rst1)
 + v(xsw.xp.g) v(xsw.xp.gs) v(xsw.xp.wp) v(xsw.xp.s1) v(xsw.xp.s2)
 + v(xsw.xp.cbt) v(xsw.xp.cbb) v(xsw.xp.pg) v(xsw.xp.pg2) v(xsw.xp.gx) v(xsw.xp.gsx)
@@ -92,7 +94,27 @@ let track_diff = v(topp) - v(vinp)
 let track_diff_n = v(topn) - v(vinn)
 meas tran track_err   find track_diff at=5395n
 meas tran track_err_n find track_diff_n at=5395n
-let droop = abs(hold_end - hold_start) / lsb
+
+* The plate voltage of the cap_cmim units carries a time-step error of about
+* 0.1 LSB, which can hide part of the leakage. The droop is therefore also
+* taken from the charge that the switch cell takes off each plate, over the
+* plate capacitance that the second sample charges, and the larger is printed.
+meas tran qp_track integ i(vqp) from=4625n to=5395n
+meas tran qn_track integ i(vqn) from=4625n to=5395n
+meas tran vp_before find v(topp) at=4625n
+meas tran vp_after  find v(topp) at=5395n
+meas tran vn_before find v(topn) at=4625n
+meas tran vn_after  find v(topn) at=5395n
+meas tran qp_hold integ i(vqp) from=5415n to=9249n
+meas tran qn_hold integ i(vqn) from=5415n to=9249n
+let plate_p = qp_track / (vp_after - vp_before)
+let plate_n = qn_track / (vn_after - vn_before)
+let droop_voltage = abs(hold_end - hold_start) / lsb
+let droop_charge = abs(qp_hold / plate_p - qn_hold / plate_n) / lsb
+let droop = droop_voltage
+if droop_charge > droop_voltage
+  let droop = droop_charge
+end
 let droop_reverse = abs(first_end - first_start) / lsb
 
 * The falling plate (topn) settles slower than the rising one, so the
@@ -169,6 +191,9 @@ echo "sampled_high_v = $&hold_start"
 * A droop is printed only if both samples reached full scale and no device
 * was overstressed.
 if (worst <= vlimit) & (hold_start > 0.9) & (first_start < -0.9)
+  echo "plate_p_pf = $&plate_p"
+  echo "droop_voltage_lsb = $&droop_voltage"
+  echo "droop_charge_lsb = $&droop_charge"
   echo "droop_lsb = $&droop"
   echo "droop_reverse_lsb = $&droop_reverse"
   echo "track_error_lsb = $&track"

@@ -122,6 +122,23 @@ loop (a transconductance into a 1 F low-pass) holds them instead. The .noise
 analysis also stored nothing after the transient's save list, which a
 `delete all` before it cured.
 
+2.7 Latch crowbar and trim leakage at ff_hot
+--------------------------------------------
+
+The comparator read 475 fJ a comparison at ff_hot against 267 fJ at tt. Two
+consumers grew beyond the supply ratio. The latch tail current ran through
+M13 and M14 to vss until the int nodes fell (95 fC a comparison at ff_hot),
+and the trim bit line drivers leaked 98 nA through their wide pull-ups. The
+latch tail is now 0.15/1.0 um and every pull-up is a stack of two PMOS, which
+brought ff_hot to 376 fJ on the schematic (comparator energy record).
+
+2.8 Minimum pull-up stacks widened the carry step
+-------------------------------------------------
+
+Stacks of two minimum PMOS on every bit line let the long high lines dip as
+the int nodes fell, and the 31/32 carry step at ff_hot grew to 1.47 mV. The
+stacks now scale with the pull-down width, which gives 1.18 mV.
+
 3. Controller
 =============
 
@@ -185,3 +202,74 @@ step restarts the Newton iteration from the iterate that diverged, which the
 PSP models read, so every retry failed as well. cal_offset and trim_hold now
 set chgtol=1e-15 and power_logic 1e-16 (calibration convergence record).
 The stops of 3.2 and 4.2 were earlier cases of the same cause.
+
+5. Layout
+=========
+
+5.1 Stubs merged in a shared channel
+------------------------------------
+
+The first complete drawing failed LVS with intp joined to outn and q to
+rst_n. In the channel between the N and P rows of the second stage, an N-row
+stub and a P-row stub in the same column overlapped on Metal2 whenever the N
+net's track lay above the P net's track. DRC cannot flag this, because the
+two stubs merge into one shape. The track order now lands the N-row net lower
+in every shared column.
+
+5.2 Wiring offset above 1 mV
+----------------------------
+
+The first LVS-clean extraction never raised dec in decision_time at tt and
+ff_hot, because intp always fell first. The track orders put n1, but not p1,
+next to intn and tail, which made n1 2.8 fF heavier than p1, and single clkc
+and clkc_b columns coupled about 0.3 fF more into one int node. The track
+orders are now mirror images, the input-pair vias are staggered so that the
+n1 and p1 stubs have equal length, clkc runs down both sides and clkc_b lies
+on the axis.
+
+5.3 Opposite clocks side by side
+--------------------------------
+
+The first balanced drawing read 563 fJ at ff_hot, because clkc and clkc_b
+ran as parallel columns 0.3 um apart with 8.4 fF of coupling. clkc_b now runs
+on Metal5 over the vss column (2.4 fF), and a single intp line per trim
+array contacts poly columns that run through all four unit pairs, which cut
+intp from 21.6 to 16.5 fF.
+
+5.4 Narrow-finger gate poly left floating
+-----------------------------------------
+
+On a 0.15 um finger the PCell's poly ends 0.075 um short of a gate bar placed
+0.18 um from the contact region, which left the gates of MI4 and M8 open
+(Gat.b, Gat.e). A poly fill now runs from the active edge to the bar.
+
+5.5 Bit line pairs unequal
+--------------------------
+
+Only bitk_n crosses the axis to the stage-b gate, so it carried 2.5 to 10 fF
+more wiring than bitk. An open Metal3 run of the same length on bitk, over
+the drivers, brings every pair within 1.5 fF.
+
+5.6 Supply columns beside the links
+-----------------------------------
+
+The supply columns first ran on Metal4 next to the links between channels,
+where they added about 0.9 fF to each of n1, p1, outn and outp. They now run
+on Metal5.
+
+5.7 Unequal p1 link held dec at ff_hot
+--------------------------------------
+
+In the tighter floorplan p1 carried 0.28 fF more than n1, and decision_time
+at ff_hot never raised dec. Each link between channels is now as long as its
+mirror image, and clkc ends on its track under the precharge row instead of
+running on to the logic.
+
+5.8 Rules met by the tighter floorplan
+--------------------------------------
+
+The tighter floorplan first failed three rules of the kit's deck. V2.a
+flagged two Via2 cuts that touched and merged into one shape larger than the
+fixed cut size, pSD.j a tie's pSD within 0.30 um of an NMOS gate, and Cnt.g1
+pSD within 0.09 um of a contact on N+ active. The cuts and ties were moved
+apart, and the DRC run of the final drawing is clean.

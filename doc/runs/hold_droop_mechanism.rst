@@ -186,7 +186,39 @@ capacitance.
 5. Consequence for the bench
 ============================
 
-The hold_droop row is judged on the voltage of the held plates and so carries
-the cap_cmim artefact. Its figure at ff_hot (0.19 LSB) is about 0.11 LSB lower
-than the charge that actually leaves the plate, which gives 0.30 LSB against
-the specification's 0.5 LSB. The bench was not changed in this run.
+The hold_droop row was judged on the voltage of the held plates and so
+carried the cap_cmim artefact. Its figure at ff_hot (0.19 LSB) was about
+0.11 LSB lower than the charge that actually leaves the plate. The bench now
+has a 0 V source between the switch cell and each plate, takes the plate
+capacitance from the charge of the second sample, and prints the droop from
+the charge beside the droop from the voltage. The row takes the larger of the
+two. The run `signoff sim signoff/sar.toml hold_droop --corner
+tt,ss_cold,ff_hot -j 1` (schematics) gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Plate capacitance (pF)
+     - From the voltage (LSB)
+     - From the charge (LSB)
+     - Row (LSB)
+   * - tt
+     - 2.246
+     - 0.089
+     - 0.008
+     - 0.089
+   * - ss_cold
+     - 2.451
+     - 0.162
+     - 0.003
+     - 0.162
+   * - ff_hot
+     - 2.038
+     - 0.186
+     - 0.300
+     - 0.300
+
+In the ff_hot waveform of that run the current into topp settles at -0.30 nA
+within 40 ns of the hold and stays there, while topn draws -7.5 pA. The
+limit of the specification is 0.5 LSB.
