@@ -200,7 +200,7 @@ charge and chgtol, whose default of 1e-14 C lies above the few fC that the
 latch nodes swing, so the step grew beyond 0.6 ns across a flip. A failed
 step restarts the Newton iteration from the iterate that diverged, which the
 PSP models read, so every retry failed as well. cal_offset and trim_hold now
-set chgtol=1e-15 and power_logic 1e-16 (calibration convergence record).
+set chgtol=1e-15, and so does power_logic (calibration convergence record).
 The stops of 3.2 and 4.2 were earlier cases of the same cause.
 
 5. Layout
