@@ -203,6 +203,16 @@ PSP models read, so every retry failed as well. cal_offset and trim_hold now
 set chgtol=1e-15, and so does power_logic (calibration convergence record).
 The stops of 3.2 and 4.2 were earlier cases of the same cause.
 
+4.4 Droop from the plate voltage hid part of the leakage
+--------------------------------------------------------
+
+hold_droop judged the change of the held plate voltage, which carries the
+time-step error of the cap_cmim units (1.6). At ff_hot that error offset
+about a third of the leakage, and the bench read 0.19 LSB where the charge
+that leaves the plate gives 0.30 LSB. The bench now also measures the charge
+through a 0 V source between the switch and each plate, and the row takes
+the larger of the two figures (hold droop mechanism record).
+
 5. Layout
 =========
 

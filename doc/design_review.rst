@@ -143,12 +143,12 @@ The second reading of the plan raised two more cases. Both held for the plan.
      - The trim is set at a cold power-up and the die then warms to 125 C
        without a reset. The trim voltage scales with absolute temperature
        while the pair's mismatch does not. The plan's estimate was about
-       7 mV; `make drift` found 3.18 mV in the worst of ten samples.
+       7 mV; `make drift` found 3.02 mV in the worst of 20 samples.
      - medium
      - The README asks for a reset pulse on rst_n after a temperature change
-       of more than 50 C since cal_done.
-     - `make drift` and the temperature drift record (outside CI). One of
-       its ten samples still comes from an earlier run (signoff/pending).
+       of more than 45 C since cal_done (repair P4).
+     - `make drift` and `make drift-warm`, and the temperature drift record
+       (outside CI).
    * - S2
      - At 1.32 V, a sample that follows a 0 V sample at 1.0 V input drives the
        boosted gate to about 2.3 V above a plate still near 0 V.
@@ -157,3 +157,85 @@ The second reading of the plan raised two more cases. Both held for the plan.
        switch device stays within the kit's voltage limit.
      - hold_droop runs the reversal and prints no droop if a limit is
        exceeded.
+
+3. Repairs after the first circuit
+==================================
+
+The review of the first whole circuit on transistors asked for seven repairs
+before and beside the drawing of the comparator. Each is listed in the
+following table with the run that shows it. All runs are `signoff sim` runs
+of the named bench, and the records named in the last column give their
+figures in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - ID
+     - Case
+     - Repair
+     - Run
+   * - P1
+     - comparator_energy read 475 fJ at ff_hot on the schematic against the
+       limit of 500 fJ, and the drawn core's wiring adds to it.
+     - The energy is split into switched and idle charge. The latch tail
+       conducted to vss until the int nodes fell, and the wide pull-ups of
+       the trim bit lines leaked. The latch tail is now 0.15/1.0 um and each
+       pull-up a stack of two PMOS at twice the pull-down width.
+     - comparator_energy at tt, ss_cold and ff_hot: 375.5 fJ at ff_hot on the
+       schematic, and with the drawn and extracted core 403.1 fJ at ff_hot and
+       242.1 fJ at tt, within the 250 fJ stretch row (comparator energy record
+       and comparator layout record).
+   * - P2
+     - While rst_n was low the top plates floated, and the operating point of
+       the whole converter converged only through ngspice's transient
+       fallback.
+     - topreset is held high in reset, and the co-simulation view forces the
+       controller's outputs to their reset values while rst_n is low.
+     - dc_codes at tt, ss_cold and ff_hot on the schematics: every operating
+       point converged by dynamic gmin stepping, with the codes unchanged
+       (reset operating point record).
+   * - P3
+     - About one cal_offset run in thirty on other mismatch draws, and the
+       held-code bench at 125 C, stopped with 'timestep too small'.
+     - The charge tolerance is cut to 1e-15 C in cal_offset and trim_hold and
+       to 1e-16 C in power_logic, so that the step control sees the latch
+       nodes. cal_offset runs 69 periods instead of 92.
+     - A trim scan over 22 codes at every corner stopped 4 times in 66 runs
+       before and never after. cal_offset over 20 samples at tt, ss_cold
+       and ff_hot finished every run on two draws other than CI's: seed 101
+       on the schematics and seeds 101 and 202 with the extracted comparator
+       (calibration convergence record).
+   * - P4
+     - The 50 C allowed between cal_done and a new reset rested on ten
+       samples, one of them from an earlier run.
+     - The held-code bench converges, and `make drift` ran 20 samples. The
+       allowed change is the margin below 2.5 mV that the worst sign-off
+       calibration leaves (1.24 mV at ff_hot) over a drift rate three
+       standard deviations beyond the mean (27.5 uV/C), which gives 45 C.
+       The README now states 45 C.
+     - `make drift` over 20 samples at tt, calibrated at -40 C and measured
+       at 125 C, extracted comparator, and `make drift-warm`, calibrated at
+       27 C and measured at 72 C (temperature drift record).
+   * - P5
+     - The passives had never been crossed against the transistors.
+     - A configuration outside CI with its own corners crosses them.
+       Every figure met its limit, so nothing was changed.
+     - dc_codes, cal_offset, power, hold_droop, decision_time,
+       comparator_energy and comparator_noise at tt with wcs and with bcs
+       passives, ss with bcs, ff with wcs, and ss and ff at 1.08 V and 125 C,
+       extracted comparator (corner crossings record).
+   * - P6
+     - hold_droop read 0.09 LSB at tt and 0.16 LSB at ss_cold, where leakage
+       is negligible.
+     - Ammeters between the switch and the plates show that both figures are
+       the time-step error of the cap_cmim units, and that the leakage at
+       ff_hot is 0.30 LSB, where the plate voltage showed 0.19 LSB. The input
+       step has no measurable effect. The bench now judges the larger of the
+       droop from the plate voltage and from the charge.
+     - hold_droop at tt, ss_cold and ff_hot on the schematics: 0.089, 0.162
+       and 0.300 LSB against 0.5 LSB (hold droop mechanism record).
+   * - P7
+     - Row R11 called the switches long-channel devices.
+     - R11 now describes the minimum-length stacks of the circuit.
+     - None needed.

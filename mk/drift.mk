@@ -6,7 +6,7 @@ DRIFT_DIR      ?= /tmp/drift/run
 DRIFT_SAMPLES  ?= 20
 DRIFT_JOBS     ?= 4
 WARM_DIR       ?= /tmp/drift/warm
-WARM_TEMP      ?= 77
+WARM_TEMP      ?= 72
 
 .PHONY: drift drift-hold drift-warm
 
@@ -20,7 +20,7 @@ drift: cosim
 drift-hold: cosim
 	python3 -m sarmeas.drift --out $(DRIFT_DIR) --samples $(DRIFT_SAMPLES) --jobs $(DRIFT_JOBS) --hold-only
 
-# Calibrates at 27 C and measures at WARM_TEMP, the allowed change above it.
+# Calibrates at 27 C and measures 45 C above, the change allowed since cal_done.
 drift-warm: cosim
 	python3 -m sarmeas.drift --out $(WARM_DIR) --samples $(DRIFT_SAMPLES) --jobs $(DRIFT_JOBS) \
 	    --cal-temp 27 --measure-temp $(WARM_TEMP)

@@ -1,69 +1,177 @@
 .. =============================================================================
-.. corner_crossings.rst   shortest benches at the crossings of the ranges
+.. corner_crossings.rst   benches at the crossings of the ranges
 .. =============================================================================
 
 =====================================
 Runs at the corner crossings
 =====================================
 
-1. Runs
-=======
+1. Crossings
+============
 
-The three sign-off corners pair the slow process with low supply and cold,
-and the fast process with high supply and hot. The shortest bench of each
-block was also run once at two crossings that the specification's ranges
-allow: the slow process at 1.08 V and 125 C, and the fast process at 1.08 V
-and 125 C. The runs used `signoff sim signoff/sar.toml BENCH --corner ss_cold
---at temp=125` and `--corner ff_hot --at vdd=1.08`, on the schematics, with
-no mismatch.
+The three sign-off corners pair the slow process with low supply, cold and
+wcs passives, and the fast process with high supply, hot and bcs passives.
+Six further combinations that the specification's ranges allow were run
+once, outside CI. They are listed in the following table.
 
-The figures are listed in the following table, with the limits of the
-specification beside them.
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt_wcs
+     - tt
+     - 1.20
+     - 27
+     - wcs
+   * - tt_bcs
+     - tt
+     - 1.20
+     - 27
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32
+     - 125
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 125
+     - wcs
+   * - ff_low
+     - ff
+     - 1.08
+     - 125
+     - bcs
+
+The locked corners fix the passives, and a configuration that includes the
+locked limits cannot add corners of its own. The crossings therefore have
+their own configuration, doc/runs/crossings/sar_crossings.toml, with the same
+cells, benches and options as the sign-off configuration and copies of its
+rows at the specification's limits. Like the sign-off configuration it
+lists the drawn comparator, so every bench ran with the extracted comparator
+and the other blocks as schematics. Each bench was run once with `signoff sim
+doc/runs/crossings/sar_crossings.toml BENCH`, on 2026-12-26, without
+mismatch.
+
+2. Results
+==========
+
+The figures at the six crossings are given in the following table, with the
+limits of the specification beside them. Total power is specified at typical
+transistors and supply, so the power bench ran at tt_wcs and tt_bcs only.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench (figure)
      - Limit
-     - ss, 1.08 V, 125 C
-     - ff, 1.08 V, 125 C
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
+     - ss_hot
+     - ff_low
+   * - dc_codes (fit_error_lsb)
+     - 3
+     - 0.405
+     - 0.310
+     - 0.452
+     - 0.570
+     - 0.582
+     - 0.392
+   * - dc_codes (gain_error_pct)
+     -
+     - 1.98
+     - 2.18
+     - 2.09
+     - 1.87
+     - 1.84
+     - 2.02
+   * - cal_offset (residual_offset_mv)
+     - 2.5
+     - 0.575
+     - 0.575
+     - 0.460
+     - 0.716
+     - 0.703
+     - 0.756
+   * - power (total_uw)
+     - 15
+     - 5.655
+     - 5.382
+     -
+     -
+     -
+     -
    * - hold_droop (droop_lsb)
      - 0.5
+     - 0.007
+     - 0.031
+     - 0.138
+     - 0.249
      - 0.066
-     - 0.186
+     - 0.298
    * - hold_droop (stress_v)
      - 1.65
+     - 1.617
+     - 1.549
+     - 1.542
+     - 1.626
      - 1.569
      - 1.415
    * - decision_time (decision_ns)
      - 20
-     - 6.33
-     - 5.19
+     - 5.58
+     - 5.57
+     - 6.59
+     - 6.22
+     - 9.27
+     - 7.14
    * - comparator_energy (energy_fj)
      - 500
-     - 220
-     - 312
-   * - comparator_noise (input_noise_mv), first bench
+     - 242.2
+     - 242.1
+     - 174.6
+     - 403.1
+     - 199.2
+     - 269.2
+   * - comparator_noise (input_noise_mv)
      - 0.6
-     - 0.524
-     - 0.652
-   * - comparator_noise (input_noise_mv), mended bench
-     - 0.6
-     - 0.181
-     - 0.188
+     - 0.133
+     - 0.133
+     - 0.103
+     - 0.175
+     - 0.173
+     - 0.186
 
-The first noise bench read 0.652 mV at the fast crossing, above the limit.
-The cause was in the bench, which took the noise at a point after the
-decision, where the input pair is in triode, and over too narrow a band. The
-mended bench and its checks are described in the noise crossing record. Both
-noise crossings are now rows of the sign-off configuration
-(comparator_noise_fast_low_supply and comparator_noise_slow_hot).
+Every figure meets its limit, so no crossing needs a row of its own beyond
+the two noise rows that the sign-off configuration already has. The largest
+hold droop is at the fast process and 125 C, where leakage dominates, and
+the bcs capacitors (ff_low) give it the smaller plate. The switch stress is
+highest at 1.32 V with wcs capacitors (1.626 V against the kit's 1.65 V).
+The slow process at 125 C gives the longest decision and the largest
+dc_codes fit error, and the calibration trim code is 31 at every crossing.
 
-2. Cases not run
-================
+The power at tt_wcs is split into 1.450 uW analog, 0.782 uW reference and
+3.423 uW logic, and at tt_bcs into 1.319 uW, 0.650 uW and 3.412 uW. The
+reference power follows the capacitance of the arrays.
 
-The passives were not crossed against the transistors (slow transistors
-with bcs capacitors, fast transistors with wcs), because a corner's passive
-settings cannot be changed from `signoff sim` and the configuration's
-corners are locked. The calibration bench, the whole converter and the
-power bench were not run at the crossings.
+3. Earlier noise runs
+=====================
+
+An earlier run of comparator_noise at ff, 1.08 V, 125 C read 0.652 mV, above
+the limit. The cause was in the bench, which took the noise at a point after
+the decision, where the input pair is in triode, and over too narrow a band.
+The mended bench and its checks are described in the noise crossing record.
+Both supply and temperature crossings are rows of the sign-off
+configuration (comparator_noise_fast_low_supply and comparator_noise_slow_hot).
