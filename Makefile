@@ -4,7 +4,6 @@
 
 SIGNOFF  := signoff
 CONFIG   := signoff/sar.toml
-CONFIGS  := signoff/sar.toml signoff/comparator.toml
 PYTHON   := python3
 JOBS     ?= 8
 
@@ -43,10 +42,14 @@ model-check sndr datasheet:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The comparator's own sign-off runs beside the converter's on one core,
+# because the converter's run ends on its two longest benches with cores idle.
 test: build unit rules
-	status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	done; \
+	status=0; \
+	$(SIGNOFF) run $(COMPARATOR_CHECK) -j 1 > build/comparator_signoff.log 2>&1 & cell=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	wait $$cell || status=1; \
+	cat build/comparator_signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

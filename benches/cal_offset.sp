@@ -18,9 +18,10 @@ cal_offset: comparator trip point before and after start-up calibration
 .param vos=0
 .param step_start=12m step_floor=20u step_periods=2
 .param trim_step_start=2.5m trim_step_periods=2
-.param release=24
-.param restart=46
-.param stop=69
+.param release=21
+.param restart=43
+.param stop=61
+.param average=8
 
 * ------------------------------------------------------------------------------
 * Supply, clock and reset
@@ -44,14 +45,16 @@ rreset rst_src rst_n 1k
 * step decays by e every step_periods periods from the start of each search,
 * down to step_floor. The search in reset covers about 30 mV, and the one after
 * calibration about 6 mV, because the residual is small. A residual beyond
-* that range still reads well above the limit.
+* that range still reads well above the limit. Logic levels are scaled by the
+* supply parameter, not by v(vdd), because an operating-point iterate that
+* diverged once took the node to zero and the division stopped the run.
 
 vfirst first 0 pwl(0 1 {release*period} 1 {release*period+1n} 0)
 bstep step 0 v = v(first) * max({step_start}*exp(-time/({step_periods}*{period})), {step_floor})
 + + (1 - v(first)) * max({trim_step_start}*exp(-max(time-{restart}*period, 0)/({trim_step_periods}*{period})), {step_floor})
-bdone done_level 0 v = v(cal_done)/v(vdd)
-btrack 0 track i = v(first) * v(cmp_en)/v(vdd) * v(step)/{period} * (1 - 2*v(dec)/v(vdd))
-btrack_cal 0 track_cal i = v(done_level) * v(cmp_en)/v(vdd) * v(step)/{period} * (1 - 2*v(dec)/v(vdd))
+bdone done_level 0 v = v(cal_done)/{vdd}
+btrack 0 track i = v(first) * v(cmp_en)/{vdd} * v(step)/{period} * (1 - 2*v(dec)/{vdd})
+btrack_cal 0 track_cal i = v(done_level) * v(cmp_en)/{vdd} * v(step)/{period} * (1 - 2*v(dec)/{vdd})
 ctrack track 0 1
 rtrack track 0 1e12
 ctrack_cal track_cal 0 1
@@ -98,14 +101,15 @@ btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* Each trip point is the mean of track over its last 13 periods, when the step
-* has reached the floor.
+* Each trip point is the mean of its loop over the last 8 periods, when the
+* step has reached the floor. At the floor the loop steps up and down between
+* two levels, so an even count gives their midpoint.
 
 .meas tran cal_done_s when v(done_level)=0.5 rise=1 td={(release+1)*period}
 .meas tran trim_code find v(trim_code) at={(stop-1)*period}
-.meas tran untrimmed_v avg v(track) from={(release-13)*period} to={release*period}
-.meas tran trimmed_v avg v(track_cal) from={(stop-13)*period} to={stop*period}
-.meas tran trimmed_pp pp v(track_cal) from={(stop-13)*period} to={stop*period}
+.meas tran untrimmed_v avg v(track) from={(release-average)*period} to={release*period}
+.meas tran trimmed_v avg v(track_cal) from={(stop-average)*period} to={stop*period}
+.meas tran trimmed_pp pp v(track_cal) from={(stop-average)*period} to={stop*period}
 .meas tran untrimmed_offset_mv param='untrimmed_v*1000'
 .meas tran residual_offset_mv param='abs(trimmed_v)*1000 + 0*cal_done_s'
 

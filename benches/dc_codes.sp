@@ -60,8 +60,8 @@ bcode code 0 v = (v(data9)>v(vdd)/2)*512 + (v(data8)>v(vdd)/2)*256
 btrim trim_code 0 v = (v(xadc.trim5)>v(vdd)/2)*32 + (v(xadc.trim4)>v(vdd)/2)*16
 + + (v(xadc.trim3)>v(vdd)/2)*8 + (v(xadc.trim2)>v(vdd)/2)*4
 + + (v(xadc.trim1)>v(vdd)/2)*2 + (v(xadc.trim0)>v(vdd)/2)
-bvalid valid_level 0 v = v(valid)/v(vdd)
-bdone done_level 0 v = v(cal_done)/v(vdd)
+bvalid valid_level 0 v = v(valid)/{vdd}
+bdone done_level 0 v = v(cal_done)/{vdd}
 bdiff vin_diff 0 v = v(vinp) - v(vinn)
 
 * The output latch starts set, because an operating point can leave it midway.

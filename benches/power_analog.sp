@@ -24,8 +24,8 @@ xadc vinp vinn vref clk rst_n
 * The output latch starts set, because an operating point can leave it midway.
 .ic v(xadc.xcomp.q)={vdd} v(xadc.xcomp.qb)=0
 
-bvalid valid_level 0 v = v(valid)/v(vdd)
-bdone done_level 0 v = v(cal_done)/v(vdd)
+bvalid valid_level 0 v = v(valid)/{vdd}
+bdone done_level 0 v = v(cal_done)/{vdd}
 
 .tran 1n {49*period} 0 2n
 

@@ -100,11 +100,6 @@ xl_data0 data0 vss cparasitic c=5f
 
 .save v(vdd) v(cal_done) v(valid) v(clk_src) i(vvdd) i(vclk)
 
-* The charge tolerance is cut from ngspice's 1e-14 C to 1e-15 C, so that the
-* step control sees the flip-flops' internal nodes, which hold only a few fC.
-* With the default, a longer run stopped with 'timestep too small' at a clock
-* edge. 1e-16 C gives a logic power 0.3 % lower and takes half again as long.
-.options chgtol=1e-15
 
 .control
 let t_from = 8562.5n

@@ -63,7 +63,7 @@ rtrim0 trim0_src trim0 10k
 
 vrun run 0 pwl(0 0 {period} 0 {period+1n} 1)
 bstep step 0 v = max({step_start}*exp(-time/({step_periods}*{period})), {step_floor})
-btrack 0 track i = v(run) * v(cmp_en)/v(vdd) * v(step)/{period} * (1 - 2*v(dec)/v(vdd))
+btrack 0 track i = v(run) * v(cmp_en)/{vdd} * v(step)/{period} * (1 - 2*v(dec)/{vdd})
 ctrack track 0 1
 rtrack track 0 1e12
 

@@ -200,8 +200,10 @@ charge and chgtol, whose default of 1e-14 C lies above the few fC that the
 latch nodes swing, so the step grew beyond 0.6 ns across a flip. A failed
 step restarts the Newton iteration from the iterate that diverged, which the
 PSP models read, so every retry failed as well. cal_offset and trim_hold now
-set chgtol=1e-15, and so does power_logic (calibration convergence record).
-The stops of 3.2 and 4.2 were earlier cases of the same cause.
+set chgtol=1e-15. The power run stopped in its second conversion, and since
+its window was cut to one conversion it runs through with the default
+(calibration convergence record). The stops of 3.2 and 4.2 were earlier
+cases of the same cause.
 
 4.4 Droop from the plate voltage hid part of the leakage
 --------------------------------------------------------
@@ -212,6 +214,18 @@ about a third of the leakage, and the bench read 0.19 LSB where the charge
 that leaves the plate gives 0.30 LSB. The bench now also measures the charge
 through a 0 V source between the switch and each plate, and the row takes
 the larger of the two figures (hold droop mechanism record).
+
+4.5 Division by the supply node in an operating-point iterate
+--------------------------------------------------------------
+
+In the first whole sign-off run with the extracted comparator, one
+cal_offset run of the 60 (ss_cold, sample 11) printed 'Error: -inf,
+-0.990493 out of range for *' in its tracking source during the operating
+point. ngspice then converged by dynamic gmin stepping and finished the run,
+but the error voided it. The tracking and level sources divided by v(vdd),
+which a diverged Newton iterate had taken to zero. Every bench source now
+divides by the supply parameter instead, and the same deck runs without the
+error.
 
 5. Layout
 =========
