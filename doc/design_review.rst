@@ -198,14 +198,16 @@ figures in full.
    * - P3
      - About one cal_offset run in thirty on other mismatch draws, and the
        held-code bench at 125 C, stopped with 'timestep too small'.
-     - The charge tolerance is cut to 1e-15 C in cal_offset and trim_hold and
-       to 1e-16 C in power_logic, so that the step control sees the latch
-       nodes. cal_offset runs 69 periods instead of 92.
+     - The charge tolerance is cut to 1e-15 C in cal_offset and trim_hold, so
+       that the step control sees the latch nodes. The bench sources divide
+       by the supply parameter, not by the vdd node. cal_offset runs 61
+       periods instead of 92.
      - A trim scan over 22 codes at every corner stopped 4 times in 66 runs
        before and never after. cal_offset over 20 samples at tt, ss_cold
        and ff_hot finished every run on two draws other than CI's: seed 101
-       on the schematics and seeds 101 and 202 with the extracted comparator
-       (calibration convergence record).
+       on the schematics and seeds 101 and 202 with the extracted comparator,
+       and CI's own draw in the whole CI run (calibration convergence
+       record).
    * - P4
      - The 50 C allowed between cal_done and a new reset rested on ten
        samples, one of them from an earlier run.

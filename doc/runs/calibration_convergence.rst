@@ -205,6 +205,25 @@ below 1 % of the specification's 2.5 mV.
 The run took a median of 154 s over the 66 runs of seed 101, three at a
 time, against 140 s for the previous bench with four at a time.
 
+The first whole sign-off run with the extracted comparator took 46 minutes
+on 8 cores. Its 62 cal_offset runs came first and took 26 minutes, because
+the run follows the order of the specification's rows. Each trip point is
+therefore now the mean of the last 8 periods instead of 13, so rst_n rises
+after 21 periods, the search restarts after 43 and the run stops after 61.
+An even count gives the midpoint of the two levels between which the loop
+steps at the floor. On samples 1010001 and 1010002 of seed 101 with the
+extracted comparator, at every corner, the 61-period run and the 69-period
+run agree within 4 uV in both figures, and so do the six planted-offset runs.
+
+A version that also decayed by e every 1.5 periods (56 periods in all) was
+tried on the same samples and dropped. Its search in reset no longer reached
+the trip point of a -10 mV planted offset (7.7 mV instead of 9.6 to 9.9 mV at
+every corner), and after calibration at ff_hot with +10 mV it read 0.850 mV
+instead of 1.109 mV.
+
+The records of this work that were made before the change (sections 3 and
+5, and the temperature drift record) used the 69-period bench.
+
 5. Runs
 =======
 
@@ -279,6 +298,11 @@ given in the following table.
      - 27 to 35
      - 2.63
      - 0.011 to 1.178
+
+The whole CI run with the 61-period bench (section 4) ran CI's own draw,
+seeds 1 to 20, with the extracted comparator. None of its 62 runs stopped,
+and its worst residuals were 0.797 mV at tt, 0.506 mV at ss_cold and
+1.152 mV at ff_hot, with untrimmed sigmas of 3.10, 2.99 and 3.26 mV.
 
 The worst planted-offset residuals were 0.831 mV (seed 101, schematics) and
 1.109 mV (both draws with the extracted comparator, where the planted runs
