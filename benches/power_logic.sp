@@ -100,7 +100,6 @@ xl_data0 data0 vss cparasitic c=5f
 
 .save v(vdd) v(cal_done) v(valid) v(clk_src) i(vvdd) i(vclk)
 
-
 .control
 let t_from = 8562.5n
 let t_to   = 13567.5n
