@@ -7,7 +7,7 @@ CONFIG   := signoff/sar.toml
 PYTHON   := python3
 JOBS     ?= 8
 
-.PHONY: all build typ corners mc layout extract model-check sndr datasheet unit test clean
+.PHONY: all build typ corners mc layout extract model-check sndr plot-tools datasheet unit test clean
 
 all: build
 
@@ -31,9 +31,36 @@ corners: build
 mc: build
 	$(SIGNOFF) sim $(CONFIG) cal_offset --samples 20 -j $(JOBS)
 
-model-check sndr datasheet:
-	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
-	@exit 1
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+# matplotlib is installed for the plots only, so the sign-off runs without it.
+
+SNDR_DIR := build/sndr
+
+model-check: build
+	$(SIGNOFF) sim $(CONFIG) model_check --corner tt -j 1 --out build/model_check
+
+sndr: build plot-tools
+	rm -rf $(SNDR_DIR)
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner tt,ss_cold,ff_hot --samples 10 -j $(JOBS) --out $(SNDR_DIR)
+	$(PYTHON) -m sarmeas.sndr_record $(SNDR_DIR)
+
+# The datasheet reads the last sign-off run, and makes one if there is none.
+datasheet: build/signoff/sar/report.json build/signoff/comparator/report.json
+	$(PYTHON) scripts/datasheet.py
+
+build/signoff/sar/report.json:
+	$(MAKE) build
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || true
+
+build/signoff/comparator/report.json:
+	$(MAKE) build
+	$(SIGNOFF) run $(COMPARATOR_CHECK) -j $(JOBS) || true
+
+plot-tools:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null \
+	    || $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

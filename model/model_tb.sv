@@ -84,6 +84,9 @@ module model_tb;
         repeat (CAL_PERIODS) @(posedge clk);
         if (!cal_done)
             $fatal(1, "cal_done did not rise within %0d periods", CAL_PERIODS);
+    end
+
+    always @(posedge cal_done) begin
         $display("trim_code = %0d", trim);
         $display("cal_done_ns = %.1f", $realtime);
     end
