@@ -15,6 +15,7 @@ include mk/controller.mk
 include mk/drift.mk
 include mk/rules.mk
 include mk/layout.mk
+include mk/flow.mk
 
 build: cosim gates layout
 

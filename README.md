@@ -98,10 +98,11 @@ The other targets are listed in the following table.
 | layout-image | redraws doc/img/comparator_layout.png |
 | drift | 20 samples calibrated at -40 C and measured at 125 C with their codes held |
 | drift-warm | the same samples calibrated at 27 C and measured at 72 C |
+| flow | sar_ctrl through the stock OpenROAD flow on two cores into build/flow (FLOW_WORK, FLOW_CORES) |
 | model-check, sndr, datasheet | stop with a message, because their parts are not built yet |
 
 ## 6. Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Yosys with read_slang, Python 3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff run signoff/sar.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, the OpenROAD flow scripts under $FLOW_HOME, Python 3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff run signoff/sar.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, which CI prints.
 
 The design review's findings and their cover are in doc/design_review.rst, and the design failures met so far are in doc/design_failures.rst.
