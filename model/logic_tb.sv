@@ -6,6 +6,8 @@
 
 // The parameter file must describe an ideal converter (ideal_params in
 // sarmeas/model.py), because every expected code is that of an ideal one.
+// A +votes run takes one with comparator noise instead. It only calibrates,
+// and checks each trim bit against its own three votes.
 module logic_tb;
 
     localparam real PERIOD        = 384.6;
@@ -19,6 +21,8 @@ module logic_tb;
     localparam int  RANDOM_INPUTS = 300;
     localparam int  RESET_INPUTS  = 40;
     localparam int  WAIT_LIMIT    = 64;
+    localparam int  VOTE_PERIOD   = 4;
+    localparam int  CALIBRATIONS  = 24;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -97,10 +101,10 @@ module logic_tb;
         return int'($floor(position));
     endfunction
 
-    // binary groups, no top-plate parasitic, no leakage and no noise
-    function automatic bit ideal_converter();
+    // binary groups, no top-plate parasitic and no leakage
+    function automatic bit ideal_arrays();
         real unit = dut.cap_p[0];
-        bit  ideal = dut.thermal_noise == 0.0 && dut.leak_low_a == 0.0 && dut.leak_high_a == 0.0;
+        bit  ideal = dut.leak_low_a == 0.0 && dut.leak_high_a == 0.0;
         for (int bit_index = 0; bit_index < 10; bit_index++) begin
             ideal &= magnitude(dut.cap_p[bit_index] / (unit * 2.0 ** bit_index) - 1.0) < 1e-8;
             ideal &= magnitude(dut.cap_n[bit_index] / (unit * 2.0 ** bit_index) - 1.0) < 1e-8;
@@ -146,6 +150,93 @@ module logic_tb;
         if (rst_n) cal_done_drops++;
 
     // -------------------------------------------------------------------------
+    // Trim votes
+    // -------------------------------------------------------------------------
+    // dec is read at the rising edges where the controller takes it, and only
+    // after a falling edge at which the comparator was enabled, so every vote
+    // is a fresh decision. Periods 4 to 21 after rst_n rises carry the votes,
+    // three a bit and MSB first. The expected bit is the majority of its
+    // votes, and a high majority clears it. Each trial code is built from the
+    // bits that the controller has decided, so one wrong bit fails once.
+
+    bit       vote_case = 1'b0;
+    bit       compared  = 1'b0;
+    int       cal_period;
+    int       decided_trim;
+    int       trial;
+    bit       trial_held;
+    bit [2:0] votes;
+    int       decided_bit   = -1;
+    bit       decided_value;
+    int       bits_checked;
+    int       split_bits    = 0;
+    int       lone_ones     = 0;
+    int       lone_zeros    = 0;
+    int       calibration_splits;
+    int       outvoted [3]  = '{0, 0, 0};
+
+    task automatic take_vote(input int index);
+        int bit_index = TRIM_BITS - 1 - index / 3;
+        int vote      = index % 3;
+        int ones;
+
+        check(compared, $sformatf("vote %0d of trim bit %0d: comparator not enabled", vote,
+                                  bit_index));
+        if (vote == 0) begin
+            trial      = decided_trim | (1 << bit_index);
+            trial_held = 1'b1;
+        end
+        trial_held &= int'(trim) == trial;
+        votes[vote] = dut.dec;
+        if (vote < 2)
+            return;
+
+        check(trial_held, $sformatf("trim bit %0d: votes not all taken at trial code %0d", bit_index,
+                                    trial));
+        ones          = $countones(votes);
+        decided_bit   = bit_index;
+        decided_value = ones < 2;
+        if (ones == 1 || ones == 2) begin
+            split_bits++;
+            calibration_splits++;
+            if (ones == 1)
+                lone_ones++;
+            else
+                lone_zeros++;
+            for (int position = 0; position < 3; position++)
+                if (votes[position] != (ones == 2))
+                    outvoted[position]++;
+        end
+    endtask
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_period         = 0;
+            decided_trim       = 0;
+            decided_bit        = -1;
+            bits_checked       = 0;
+            calibration_splits = 0;
+        end else if (vote_case && !cal_done) begin
+            cal_period++;
+            if (cal_period >= VOTE_PERIOD && cal_period < VOTE_PERIOD + 3 * TRIM_BITS)
+                take_vote(cal_period - VOTE_PERIOD);
+        end
+    end
+
+    // the controller writes a decided bit at the edge of its last vote
+    always @(negedge clk) begin
+        compared = dut.cmp_en && rst_n;
+        if (decided_bit >= 0) begin
+            check(trim[decided_bit] == decided_value,
+                  $sformatf("trim bit %0d is %0d after votes %b, not %0d", decided_bit,
+                            trim[decided_bit], votes, decided_value));
+            decided_trim |= int'(trim[decided_bit]) << decided_bit;
+            bits_checked++;
+            decided_bit = -1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Calibration
     // -------------------------------------------------------------------------
     // rst_n rises a quarter period after a falling edge, away from both edges,
@@ -177,6 +268,19 @@ module logic_tb;
         check(valid_in_calibration == 0,
               $sformatf("%0s: valid was high in %0d periods of calibration", stage,
                         valid_in_calibration));
+
+        // The last bit is checked at this same falling edge, in a race with
+        // this task, so its count is read one period later.
+        if (vote_case) begin
+            @(negedge clk);
+            check(bits_checked == TRIM_BITS,
+                  $sformatf("%0s: %0d trim bits checked against their votes, not %0d", stage,
+                            bits_checked, TRIM_BITS));
+            $display("%0s %0s: cal_done %.2f periods after the first clock edge, trim code %0d, %0d split bits",
+                     case_name, stage, periods, trim, calibration_splits);
+            return;
+        end
+
         check(int'(trim) == search_trim(),
               $sformatf("%0s: trim code %0d, not %0d", stage, trim, search_trim()));
         check(magnitude(residual) <= trim_step,
@@ -301,6 +405,32 @@ module logic_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Vote case
+    // -------------------------------------------------------------------------
+    // Conversions are left out, because their expected codes hold only without
+    // noise. A case passes only if its votes split in every way that a wrong
+    // rule would show: a lone one, a lone zero and each vote outvoted.
+
+    task automatic calibrate_noisy();
+        for (int index = 0; index < CALIBRATIONS; index++) begin
+            if (index > 0)
+                pull_reset($sformatf("reset before calibration %0d", index));
+            calibrate($sformatf("calibration %0d", index));
+        end
+
+        check(split_bits > 0, "no trim bit had split votes");
+        check(lone_ones > 0 && lone_zeros > 0,
+              $sformatf("split votes held %0d lone ones and %0d lone zeros, not both", lone_ones,
+                        lone_zeros));
+        check(outvoted[0] > 0 && outvoted[1] > 0 && outvoted[2] > 0,
+              $sformatf("first, second and third votes outvoted %0d, %0d and %0d times",
+                        outvoted[0], outvoted[1], outvoted[2]));
+        $display("%0s: %0d trim bits, %0d with split votes (%0d lone ones, %0d lone zeros, outvoted %0d %0d %0d)",
+                 case_name, CALIBRATIONS * TRIM_BITS, split_bits, lone_ones, lone_zeros,
+                 outvoted[0], outvoted[1], outvoted[2]);
+    endtask
+
+    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
@@ -308,10 +438,16 @@ module logic_tb;
         if (!$value$plusargs("case=%s", case_name))
             $fatal(1, "logic_tb: no +case=NAME given");
 
+        vote_case = $test$plusargs("votes");
+
         // the model reads its parameter file at time 0
         #1;
-        if (!ideal_converter())
+        if (!ideal_arrays())
             $fatal(1, "logic_tb: %0s does not describe an ideal converter", case_name);
+        if (vote_case && (dut.thermal_noise != 1.0 || dut.noise_v <= 0.0))
+            $fatal(1, "logic_tb: %0s has no comparator noise for its votes", case_name);
+        if (!vote_case && dut.thermal_noise != 0.0)
+            $fatal(1, "logic_tb: %0s has noise, which only a +votes run allows", case_name);
         vref      = dut.vref;
         trim_step = magnitude(dut.trip_0 - dut.trip_32) / 32.0;
         if (magnitude(dut.trip_32 - dut.trip_63) / 31.0 > trim_step)
@@ -319,12 +455,16 @@ module logic_tb;
         offset = trip_point(search_trim());
 
         #(2.0 * PERIOD);
-        calibrate("start-up");
-        convert_random("random inputs", RANDOM_INPUTS, FIRST_VALID);
-        convert_boundaries();
-        convert_over_range();
-        reset_in_conversion();
-        reset_in_calibration();
+        if (vote_case)
+            calibrate_noisy();
+        else begin
+            calibrate("start-up");
+            convert_random("random inputs", RANDOM_INPUTS, FIRST_VALID);
+            convert_boundaries();
+            convert_over_range();
+            reset_in_conversion();
+            reset_in_calibration();
+        end
         check(cal_done_drops == 0,
               $sformatf("cal_done fell %0d times while rst_n was high", cal_done_drops));
 

@@ -26,6 +26,14 @@ CASES = {
     "offset_minus_25mv": -25e-3,
 }
 
+# Comparator noise on and a trip point close to a trim decision level, so that
+# the three votes of a trim bit can disagree. Each entry holds the trip point
+# at code 32 and the rms noise, in V.
+VOTE_CASES = {
+    "votes_on_msb_level": (0.0,              1.0 * TRIM_STEP),
+    "votes_near_code_36": (4.05 * TRIM_STEP, 0.5 * TRIM_STEP),
+}
+
 COUNT = re.compile(r"^(failures|checks) = (.*)$")
 
 
@@ -91,12 +99,20 @@ def build(folder):
     return target
 
 
-def run_case(executable, folder, name, trip):
-    """One run of the bench on an ideal converter with a planted trip point."""
+def run_case(executable, folder, name, trip, noise=0.0):
+    """One run of the bench on an ideal converter with a planted trip point.
+
+    A noise above zero switches the comparator noise on and makes it a run
+    of the trim votes.
+    """
     params = folder / f"{name}.params"
-    model.write_params(params, model.ideal_params(trip=trip, trim_step=TRIM_STEP))
-    result = subprocess.run([str(executable), f"+params={params}", f"+seed={SEED}", f"+case={name}"],
-                            cwd=folder, capture_output=True, text=True)
+    values = model.ideal_params(trip=trip, trim_step=TRIM_STEP)
+    arguments = [str(executable), f"+params={params}", f"+seed={SEED}", f"+case={name}"]
+    if noise > 0:
+        values |= {"noise_v": noise, "thermal_noise": 1.0}
+        arguments.append("+votes")
+    model.write_params(params, values)
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode:
@@ -123,6 +139,10 @@ def main():
         executable = build(folder)
         for name, trip in CASES.items():
             case_failures, case_checks = run_case(executable, folder, name, trip)
+            failures += case_failures
+            checks += case_checks
+        for name, (trip, noise) in VOTE_CASES.items():
+            case_failures, case_checks = run_case(executable, folder, name, trip, noise)
             failures += case_failures
             checks += case_checks
     except (BenchError, model.ModelError) as error:

@@ -61,6 +61,22 @@ def test_run_case_reads_counts_and_writes_parameters(tmp_path):
     assert "trip_32 1.000000000e-02" in (tmp_path / "ideal.params").read_text()
 
 
+def test_run_case_with_noise_runs_the_votes(tmp_path):
+    executable = fake_bench(tmp_path, "case \" $* \" in *' +votes '*) "
+                                      "echo 'checks = 843'; echo 'failures = 2';; esac\n")
+    assert logic_bench.run_case(executable, tmp_path, "votes", 0.0, 0.8e-3) == (2, 843)
+    params = (tmp_path / "votes.params").read_text()
+    assert "noise_v 8.000000000e-04" in params
+    assert "thermal_noise 1.000000000e+00" in params
+
+
+def test_run_case_without_noise_is_quiet(tmp_path):
+    executable = fake_bench(tmp_path, "case \"$*\" in *+votes*) exit 3;; esac\n"
+                                      "echo 'checks = 10'\necho 'failures = 0'\n")
+    assert logic_bench.run_case(executable, tmp_path, "ideal", 0.0) == (0, 10)
+    assert "thermal_noise 0.000000000e+00" in (tmp_path / "ideal.params").read_text()
+
+
 def test_run_case_fails_on_crash(tmp_path):
     executable = fake_bench(tmp_path, "echo 'checks = 10'\necho 'failures = 0'\nexit 134\n")
     with pytest.raises(logic_bench.BenchError):
