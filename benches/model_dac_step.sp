@@ -8,7 +8,8 @@ model_dac_step: top-plate step of the MSB groups and hold leakage of each plate
 * each array then switches (dn9 falls, dp9 rises). The step that each top
 * plate takes, over the swing of its MSB bottom plate, gives the plate's
 * whole capacitance once the group's own capacitance is known from
-* model_caps.
+* model_caps. After the step the comparator decides again for six periods,
+* with both plates near the common mode, which gives the leakage at mid level.
 * The blocks are placed in the converter's order, so each draws the mismatch
 * that it has in the converter at the same seed.
 
@@ -17,6 +18,8 @@ model_dac_step: top-plate step of the MSB groups and hold leakage of each plate
 .param period=385n tsample=10n
 .param topen={tsample + 2*period}
 .param tstep={topen + 10*period}
+.param tmid={tstep + period}
+.param tstop={tmid + 6*period}
 
 * ------------------------------------------------------------------------------
 * Supply and reference
@@ -45,7 +48,7 @@ rinn    vinn_src vinn {rsrc}
 * clk is high in the first half of each period, as the comparator resets and
 * the DAC settles, and low while the comparator decides. cmp_en falls one
 * period before the step, so clock_buffer holds the comparator in its reset
-* phase through the step. A comparator that kept deciding moved both plates
+* phase through the step, and rises again one period after it. A comparator that kept deciding moved both plates
 * by about 1.2 mV in common mode as its tail recharged towards the new plate
 * levels, which put 0.25 % of opposite sign on the two capacitances. One held
 * in reset for the whole hold let its floating tail rise for microseconds and
@@ -53,7 +56,8 @@ rinn    vinn_src vinn {rsrc}
 
 vclock  clk_src 0 pulse({vdd} 0 {tsample+period/2} {tedge} {tedge} {period/2-tedge} {period})
 rclock  clk_src clk 50
-venable enable_src 0 pwl(0 0 {topen} 0 {topen+tedge} {vdd} {tstep-period} {vdd} {tstep-period+tedge} 0)
+venable enable_src 0 pwl(0 0 {topen} 0 {topen+tedge} {vdd} {tstep-period} {vdd} {tstep-period+tedge} 0
++ {tmid} 0 {tmid+tedge} {vdd})
 renable enable_src cmp_en 1k
 
 vsmp    smp_src 0 pwl(0 0 {tsample} 0 {tsample+tedge} {vdd} {topen} {vdd} {topen+tedge} 0)
@@ -122,7 +126,7 @@ rchargen chargen 0 1e12
 
 .save v(topp) v(topn) v(chargep) v(chargen) v(xdac.pb9) v(xdac.nb9)
 
-.tran 0.1n {tstep + period} 0 10n
+.tran 0.1n {tstop} 0 10n
 
 .control
 run
@@ -155,10 +159,22 @@ let window_stop = time[last]
 meas tran plate_p_v avg v(topp) from=$&window_start to=$&window_stop
 meas tran plate_n_v avg v(topn) from=$&window_start to=$&window_stop
 
+* the same over four whole periods after the step, plates near mid level
+let mid_first = floor(mean(time le (open + 12.5*period - 5n))*points + 0.5) - 1
+let mid_last = floor(mean(time le (open + 16.5*period - 5n))*points + 0.5) - 1
+let mid_span = time[mid_last] - time[mid_first]
+let leak_mid_p_a = 1p*(v(chargep)[mid_last] - v(chargep)[mid_first]) / mid_span
+let leak_mid_n_a = 1p*(v(chargen)[mid_last] - v(chargen)[mid_first]) / mid_span
+let mid_start = time[mid_first]
+let mid_stop = time[mid_last]
+meas tran plate_mid_p_v avg v(topp) from=$&mid_start to=$&mid_stop
+meas tran plate_mid_n_v avg v(topn) from=$&mid_start to=$&mid_stop
+
 * ------------------------------------------------------------------------------
 * MSB step
 * ------------------------------------------------------------------------------
-* From 5 ns before the step to 5 ns before the end of the run, one period on.
+* From 5 ns before the step to one period later, before the comparator
+* decides again.
 
 let before = floor(mean(time le (open + 10*period - 5n))*points + 0.5) - 1
 let after = floor(mean(time le (open + 11*period - 5n))*points + 0.5) - 1
@@ -166,7 +182,7 @@ let step_p_v = v(topp)[after] - v(topp)[before]
 let step_n_v = v(topn)[after] - v(topn)[before]
 let swing_p_v = v(xdac.pb9)[after] - v(xdac.pb9)[before]
 let swing_n_v = v(xdac.nb9)[after] - v(xdac.nb9)[before]
-print leak_p_a leak_n_a drift_p_v_per_s drift_n_v_per_s
+print leak_p_a leak_n_a leak_mid_p_a leak_mid_n_a drift_p_v_per_s drift_n_v_per_s
 print step_p_v step_n_v swing_p_v swing_n_v
 .endc
 

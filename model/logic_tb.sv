@@ -104,7 +104,7 @@ module logic_tb;
     // binary groups, no top-plate parasitic and no leakage
     function automatic bit ideal_arrays();
         real unit = dut.cap_p[0];
-        bit  ideal = dut.leak_low_a == 0.0 && dut.leak_high_a == 0.0;
+        bit  ideal = dut.leak_low_a == 0.0 && dut.leak_mid_a == 0.0 && dut.leak_high_a == 0.0;
         for (int bit_index = 0; bit_index < 10; bit_index++) begin
             ideal &= magnitude(dut.cap_p[bit_index] / (unit * 2.0 ** bit_index) - 1.0) < 1e-8;
             ideal &= magnitude(dut.cap_n[bit_index] / (unit * 2.0 ** bit_index) - 1.0) < 1e-8;

@@ -29,7 +29,8 @@ module sar_adc_model (
     real cap_p [BITS];               // P array groups, F
     real cap_n [BITS];               // N array groups, F
     real ctop_p, ctop_n;             // whole top-plate capacitance, F
-    real leak_low_v, leak_low_a;     // held plate current at a low level
+    real leak_low_v, leak_low_a;     // held plate current at a low level,
+    real leak_mid_v, leak_mid_a;     // near the common mode
     real leak_high_v, leak_high_a;   // and at a high level, A into the plate
     real trip_0, trip_32, trip_63;   // comparator trip points at three codes, V
     real noise_v;                    // comparator input noise, V rms
@@ -64,7 +65,7 @@ module sar_adc_model (
     // Parameter file
     // -------------------------------------------------------------------------
 
-    localparam int PARAMETERS = 33;
+    localparam int PARAMETERS = 35;
 
     function automatic logic [127:0] parameter_name(input int index);
         case (index)
@@ -74,13 +75,15 @@ module sar_adc_model (
             23:      return "ctop_n";
             24:      return "leak_low_v";
             25:      return "leak_low_a";
-            26:      return "leak_high_v";
-            27:      return "leak_high_a";
-            28:      return "trip_0";
-            29:      return "trip_32";
-            30:      return "trip_63";
-            31:      return "noise_v";
-            32:      return "thermal_noise";
+            26:      return "leak_mid_v";
+            27:      return "leak_mid_a";
+            28:      return "leak_high_v";
+            29:      return "leak_high_a";
+            30:      return "trip_0";
+            31:      return "trip_32";
+            32:      return "trip_63";
+            33:      return "noise_v";
+            34:      return "thermal_noise";
             default: return index < 12 ? 128'({"cp", 8'd48 + 8'(index - 2)})
                                      : 128'({"cn", 8'd48 + 8'(index - 12)});
         endcase
@@ -94,13 +97,15 @@ module sar_adc_model (
             23: ctop_n        = value;
             24: leak_low_v    = value;
             25: leak_low_a    = value;
-            26: leak_high_v   = value;
-            27: leak_high_a   = value;
-            28: trip_0        = value;
-            29: trip_32       = value;
-            30: trip_63       = value;
-            31: noise_v       = value;
-            32: thermal_noise = value;
+            26: leak_mid_v    = value;
+            27: leak_mid_a    = value;
+            28: leak_high_v   = value;
+            29: leak_high_a   = value;
+            30: trip_0        = value;
+            31: trip_32       = value;
+            32: trip_63       = value;
+            33: noise_v       = value;
+            34: thermal_noise = value;
             default:
                 if (index < 12)
                     cap_p[index - 2] = value;
@@ -133,7 +138,8 @@ module sar_adc_model (
         end
         $fclose(file);
 
-        if (ctop_p <= 0.0 || ctop_n <= 0.0 || vref <= 0.0 || leak_high_v <= leak_low_v)
+        if (ctop_p <= 0.0 || ctop_n <= 0.0 || vref <= 0.0
+            || leak_mid_v <= leak_low_v || leak_high_v <= leak_mid_v)
             $fatal(1, "model: ctop, vref or leakage levels out of range");
     end
 
@@ -181,10 +187,14 @@ module sar_adc_model (
         return vref * charge;
     endfunction
 
-    // held plate current, a straight line through the two measured levels
+    // held plate current, straight lines through the three measured levels,
+    // because the comparator's gate current rises steeply towards the top
     function automatic real leakage(input real plate);
-        return leak_low_a + (leak_high_a - leak_low_a) * (plate - leak_low_v)
-                            / (leak_high_v - leak_low_v);
+        if (plate <= leak_mid_v)
+            return leak_low_a + (leak_mid_a - leak_low_a) * (plate - leak_low_v)
+                                / (leak_mid_v - leak_low_v);
+        return leak_mid_a + (leak_high_a - leak_mid_a) * (plate - leak_mid_v)
+                            / (leak_high_v - leak_mid_v);
     endfunction
 
     function automatic real ktc(input real capacitance);

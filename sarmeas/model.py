@@ -20,7 +20,8 @@ SAMPLE_RATE = 2.6e6 / 13
 PARAMETERS = (["vref", "temp_c"]
               + [f"cp{bit}" for bit in range(BITS)]
               + [f"cn{bit}" for bit in range(BITS)]
-              + ["ctop_p", "ctop_n", "leak_low_v", "leak_low_a", "leak_high_v", "leak_high_a",
+              + ["ctop_p", "ctop_n", "leak_low_v", "leak_low_a", "leak_mid_v", "leak_mid_a",
+                 "leak_high_v", "leak_high_a",
                  "trip_0", "trip_32", "trip_63", "noise_v", "thermal_noise"])
 
 
@@ -44,6 +45,20 @@ def write_params(path, params):
     Path(path).write_text("".join(f"{name} {params[name]:.9e}\n" for name in PARAMETERS))
 
 
+def read_params(path):
+    """{name: value} of a file from write_params; a garbled or reordered one raises."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            params[fields[0]] = float(fields[1])
+        except (IndexError, ValueError):
+            raise ModelError(f"{path}, line {number}: '{line}' is no 'name value' line") from None
+    if list(params) != PARAMETERS:
+        raise ModelError(f"{path} does not hold the model's parameters in order")
+    return params
+
+
 def ideal_params(vref=1.0, temp_c=27.0, unit=2.2e-15, parasitic=0.0, trip=0.0, trim_step=0.0):
     """An ideal converter: exact binary groups, no leakage and no noise.
 
@@ -56,7 +71,8 @@ def ideal_params(vref=1.0, temp_c=27.0, unit=2.2e-15, parasitic=0.0, trip=0.0, t
             params[f"c{side}{bit}"] = unit * 2 ** bit
     top = unit * CODES + parasitic
     params |= {"ctop_p": top, "ctop_n": top,
-               "leak_low_v": 0.0, "leak_low_a": 0.0, "leak_high_v": 1.0, "leak_high_a": 0.0,
+               "leak_low_v": 0.0, "leak_low_a": 0.0, "leak_mid_v": 0.5, "leak_mid_a": 0.0,
+               "leak_high_v": 1.0, "leak_high_a": 0.0,
                "trip_0": trip + 32 * trim_step, "trip_32": trip, "trip_63": trip - 31 * trim_step,
                "noise_v": 0.0, "thermal_noise": 0.0}
     return params

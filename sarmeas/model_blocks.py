@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -18,8 +17,8 @@ BITS = tuple(range(9, -1, -1))
 UNITS = 2 ** len(BITS) - 1
 GROUPS = tuple(f"c{side}{bit}" for side in "pn" for bit in BITS)
 CODES = {"trip_32": 32, "trip_0": 0, "trip_63": 63}
-PARAMETERS = (*GROUPS, "ctop_p", "ctop_n", "leak_high_v", "leak_high_a", "leak_low_v", "leak_low_a",
-              "trip_32", "trip_0", "trip_63", "noise_v", "tint_s")
+PARAMETERS = (*GROUPS, "ctop_p", "ctop_n", "leak_low_v", "leak_low_a", "leak_mid_v", "leak_mid_a",
+              "leak_high_v", "leak_high_a", "trip_32", "trip_0", "trip_63", "noise_v", "tint_s")
 RUN_MINUTES = 10
 
 # model_trip.sp reaches about +-60 mV, so a search that ends beyond this
@@ -29,13 +28,11 @@ SEARCH_LIMIT_V = 0.055
 RUNS = (
     ("caps", "model_caps.sp", GROUPS),
     ("dac_step", "model_dac_step.sp",
-     ("step_p_v", "step_n_v", "swing_p_v", "swing_n_v", "plate_p_v", "plate_n_v", "leak_p_a", "leak_n_a")),
+     ("step_p_v", "step_n_v", "swing_p_v", "swing_n_v", "plate_p_v", "plate_n_v", "leak_p_a", "leak_n_a",
+      "plate_mid_p_v", "plate_mid_n_v", "leak_mid_p_a", "leak_mid_n_a")),
     ("trip", "model_trip.sp", ("code_32", "code_0", "code_63", "trip_32", "trip_0", "trip_63")),
     ("noise", "comparator_noise.sp", ("tint_ns", "input_noise_mv")),
 )
-
-PARAMETER_LINE = re.compile(r"^([a-z_][a-z0-9_]*) ([-+]?\d\.\d{9}e[-+]\d+)$")
-
 
 class BlockError(Exception):
     """A block run failed, printed no figure, or printed one that cannot hold."""
@@ -105,6 +102,19 @@ def plate_leakage(step):
     return high_v, high_a, low_v, low_a
 
 
+def mid_leakage(step, low_v, high_v):
+    """(v, a) at mid level, the mean of both plates after the MSB step.
+
+    The comparator's input pair draws a gate current that rises steeply with
+    the plate voltage, so a line through the two ends alone would overstate
+    it near the common mode, where the plates spend most of a conversion.
+    """
+    level = (step["plate_mid_p_v"] + step["plate_mid_n_v"]) / 2
+    if not low_v + 0.2 < level < high_v - 0.2:
+        raise BlockError(f"the plates sat at {level:g} V after the step, not between {low_v:g} V and {high_v:g} V")
+    return level, (step["leak_mid_p_a"] + step["leak_mid_n_a"]) / 2
+
+
 def parameters(caps, step, trip, noise):
     """The model's parameters (SI units) from the figures of the four runs."""
     params = {name: caps[name] for name in GROUPS}
@@ -120,7 +130,9 @@ def parameters(caps, step, trip, noise):
         params[f"ctop_{side}"] = ctop
 
     high_v, high_a, low_v, low_a = plate_leakage(step)
-    params |= {"leak_high_v": high_v, "leak_high_a": high_a, "leak_low_v": low_v, "leak_low_a": low_a}
+    mid_v, mid_a = mid_leakage(step, low_v, high_v)
+    params |= {"leak_low_v": low_v, "leak_low_a": low_a, "leak_mid_v": mid_v, "leak_mid_a": mid_a,
+               "leak_high_v": high_v, "leak_high_a": high_a}
 
     for name, code in CODES.items():
         read = trip[name.replace("trip", "code")]
@@ -149,27 +161,6 @@ def measure(folder, header, netlist, times=None):
 
 
 # ------------------------------------------------------------------------------
-# Parameter file
-# ------------------------------------------------------------------------------
-
-def write_params(path, params):
-    """One 'name value' line for each parameter, the name in lower case."""
-    lines = [f"{name.lower()} {float(value):.9e}" for name, value in params.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def read_params(path):
-    """{name: value} of a file from write_params; a garbled line raises BlockError."""
-    params = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        match = PARAMETER_LINE.match(line.strip())
-        if not match:
-            raise BlockError(f"{path}, line {number}: '{line}' is no 'name value' line")
-        params[match[1]] = float(match[2])
-    return params
-
-
-# ------------------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------------------
 
@@ -187,7 +178,7 @@ def report(params):
         lines.append(f"ctop_{side}_ff = {ctop * 1e15:.3f}")
         lines.append(f"parasitic_{side}_pct = {100 * (ctop - sum(groups) - unit) / (sum(groups) + unit):.4f}")
         lines.append(f"attenuation_{side} = {attenuation(groups, ctop):.6f}")
-    for level in ("high", "low"):
+    for level in ("high", "mid", "low"):
         lines.append(f"leak_{level}_v = {params[f'leak_{level}_v']:.4f}")
         lines.append(f"leak_{level}_pa = {params[f'leak_{level}_a'] * 1e12:.3f}")
     for name in CODES:
@@ -210,8 +201,6 @@ def main():
     except BlockError as error:
         print(f"model_blocks: {error}", file=sys.stderr)
         return 1
-    write_params(folder / "model_params.txt", params)
-
     for line in report(params):
         print(line)
     for name, (wall, cpu) in times.items():

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import dc_codes, model
-from .model_blocks import measure
+from .model_blocks import BlockError, measure
 from .model_sndr import model_params, model_seed
 from .ngspice_log import LogError, checked_values
 from .power import ROOT, RunError, deck_text
@@ -63,7 +63,7 @@ def main():
         vvp = model.build(folder / "model")
         modelled, model_trim = model.convert(vvp, folder / "params.txt", inputs, model_seed(), folder, "dc")
         error = code_error(transistor, modelled)
-    except (RunError, model.ModelError, KeyError, ValueError) as error:
+    except (RunError, BlockError, model.ModelError, KeyError, ValueError) as error:
         print(f"model_check: {error}", file=sys.stderr)
         return 1
 

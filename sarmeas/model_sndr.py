@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import model
-from .model_blocks import measure
+from .model_blocks import BlockError, measure
 from .power import RunError
 
 TONE_COUNT = 4096
@@ -43,6 +43,7 @@ def describe(params, blocks):
         "tint_ns": blocks["tint_s"] * 1e9,
         "untrimmed_trip_mv": params["trip_32"] * 1e3,
         "trim_step_mv": trim_step(params) * 1e3,
+        "leak_mid_na": params["leak_mid_a"] * 1e9,
         "leak_high_na": params["leak_high_a"] * 1e9,
     }
 
@@ -64,7 +65,7 @@ def main():
         inputs = model.tone_inputs(amplitude, TONE_COUNT, TONE_CYCLES)
         codes, trim_code = model.convert(vvp, folder / "params.txt", inputs, model_seed(), folder, "tone")
         figures = model.spectrum_figures(codes, TONE_CYCLES)
-    except (RunError, model.ModelError, KeyError, ValueError) as error:
+    except (RunError, BlockError, model.ModelError, KeyError, ValueError) as error:
         print(f"model_sndr: {error}", file=sys.stderr)
         return 1
 

@@ -51,23 +51,13 @@ def read_runs(out):
     return runs
 
 
-def read_params(path):
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        params[name] = float(value)
-    if list(params) != model.PARAMETERS:
-        raise RecordError(f"{path} is no model parameter file")
-    return params
-
-
 # ------------------------------------------------------------------------------
 # Ramp
 # ------------------------------------------------------------------------------
 
 def ramp(run, work):
     """DNL and INL of one run's parameters from a slow ramp on the model."""
-    params = read_params(run["folder"] / "params.txt")
+    params = model.read_params(run["folder"] / "params.txt")
     work = Path(work) / run["label"]
     work.mkdir(parents=True, exist_ok=True)
     vvp = model.build(work)

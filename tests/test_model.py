@@ -22,6 +22,28 @@ def test_params_written_in_model_order(tmp_path):
     assert names == model.PARAMETERS
 
 
+def test_params_read_back(tmp_path):
+    path = tmp_path / "params.txt"
+    params = model.ideal_params(trip=0.0031, trim_step=0.00077)
+    model.write_params(path, params)
+    back = model.read_params(path)
+    assert list(back) == model.PARAMETERS
+    for name, value in params.items():
+        assert back[name] == pytest.approx(value, rel=1e-9)
+
+
+def test_garbled_or_reordered_params_fail(tmp_path):
+    path = tmp_path / "params.txt"
+    model.write_params(path, model.ideal_params())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[1:] + lines[:1]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+    path.write_text("vref one volt\n")
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+
+
 def test_missing_or_unknown_parameter_fails(tmp_path):
     params = model.ideal_params()
     del params["ctop_n"]

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from sarmeas import model_blocks
-from sarmeas.model_blocks import (BlockError, attenuation, figures_of, parameters, plate_leakage, read_params,
-                                  top_capacitance, write_params)
+from sarmeas.model_blocks import (BlockError, attenuation, figures_of, mid_leakage, parameters, plate_leakage,
+                                  top_capacitance)
 
 CASES = Path(__file__).resolve().parent / "cases"
 UNIT = 2.16775e-15
@@ -57,6 +57,17 @@ def test_plate_leakage_refuses_plates_near_each_other():
         plate_leakage({"plate_p_v": 0.45, "leak_p_a": 0.0, "plate_n_v": 0.55, "leak_n_a": 0.0})
 
 
+def test_mid_leakage_is_the_mean_of_both_plates():
+    step = {"plate_mid_p_v": 0.49, "plate_mid_n_v": 0.51, "leak_mid_p_a": -1e-11, "leak_mid_n_a": -3e-11}
+    assert mid_leakage(step, 0.05, 0.95) == (pytest.approx(0.5), pytest.approx(-2e-11))
+
+
+def test_mid_leakage_refuses_plates_near_an_end():
+    step = {"plate_mid_p_v": 0.85, "plate_mid_n_v": 0.9, "leak_mid_p_a": 0.0, "leak_mid_n_a": 0.0}
+    with pytest.raises(BlockError):
+        mid_leakage(step, 0.05, 0.95)
+
+
 def test_parameters_from_stored_logs():
     params = parameters(*logs())
     assert set(params) == set(model_blocks.PARAMETERS)
@@ -67,6 +78,8 @@ def test_parameters_from_stored_logs():
     assert params["leak_high_v"] == pytest.approx(0.9380053)
     assert params["leak_high_a"] == pytest.approx(-3.714424169e-10)
     assert params["leak_low_v"] == pytest.approx(0.04756768)
+    assert params["leak_mid_v"] == pytest.approx((0.5330993 + 0.4522709) / 2)
+    assert params["leak_mid_a"] == pytest.approx((-2.348638015e-11 - 1.193439309e-11) / 2)
     assert params["trip_0"] > params["trip_32"] > params["trip_63"]
     assert params["noise_v"] == pytest.approx(0.13339e-3)
     assert params["tint_s"] == pytest.approx(2.1675e-9)
@@ -116,31 +129,3 @@ def test_main_fails_without_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model_blocks.main() == 1
-
-
-# ------------------------------------------------------------------------------
-# Parameter file
-# ------------------------------------------------------------------------------
-
-def test_write_params_round_trip(tmp_path):
-    params = parameters(*logs())
-    path = tmp_path / "model_params.txt"
-    write_params(path, params)
-    back = read_params(path)
-    assert list(back) == list(params)
-    for name, value in params.items():
-        assert back[name] == pytest.approx(value, rel=1e-9)
-    assert path.read_text().splitlines()[0].startswith("cp9 1.1")
-
-
-def test_write_params_lower_cases_names(tmp_path):
-    path = tmp_path / "params.txt"
-    write_params(path, {"CTOP_P": 2.25e-12})
-    assert path.read_text() == "ctop_p 2.250000000e-12\n"
-
-
-def test_read_params_refuses_garbled_line(tmp_path):
-    path = tmp_path / "params.txt"
-    path.write_text("ctop_p 2.250000000e-12\nctop_n two picofarads\n")
-    with pytest.raises(BlockError):
-        read_params(path)

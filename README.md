@@ -48,7 +48,45 @@ The comparator with its trim array is drawn by one KLayout script from the kit's
 
 ![Drawn comparator core](doc/img/comparator_layout.png)
 
-## 4. Results
+## 4. Real-number model
+
+The chip-level model (model/sar_adc_model.sv) wraps the same rtl/sar_ctrl.sv that the transistor benches run through d_cosim, so calibration and conversion follow the real controller. Its analog part is written as the charge equations of the front end, in the following table.
+
+| Part | Equation in the model |
+|---|---|
+| Sampling | at the falling edge of smp each top plate holds its input plus kT/C noise, sqrt(kT / C_top) |
+| Top reset | at the falling edge of topreset each plate holds vss plus its kT/C noise |
+| DAC | a floating plate moves by vref * sum(C_k * delta b_k) / C_top for the groups k that switch, with C_k the group's capacitance and C_top the whole plate capacitance, so the top-plate parasitic scales the DAC steps and not the input |
+| Cal switch | in calibration the two plates are one node of C_top,p + C_top,n |
+| Hold leakage | each floating plate drifts by I(v) * t / C_top, with I(v) a straight line through the currents measured at a high and a low plate level |
+| Comparator | in the low half of each clock period with cmp_en high, dec = (v_topp - v_topn + n > v_trip(trim)), with n a Gaussian draw of the comparator noise and v_trip a straight line through the trip points at trim codes 0, 32 and 63 |
+| Reference | vref, the corner's 1.0 V |
+
+Random draws come from a seeded xorshift generator, so Icarus and Verilator give the same sequence. Every number of the model comes from a parameter file that the block runs write at the corner and mismatch sample of the run (sarmeas/model_blocks.py), never from a past run. The block runs are listed in the following table.
+
+| Parameter | Block run | Netlist |
+|---|---|---|
+| C_k of each binary group of both arrays, with the sample's cap_cmim mismatch | benches/model_caps.sp: one group switched at a time, charge into the held top plate | schematic |
+| C_top,p and C_top,n, and so the attenuation | benches/model_dac_step.sp: one MSB step of the DAC after sampling, with the sampling switches and the comparator as load | extracted comparator |
+| Hold leakage at a high and a low plate level | benches/model_dac_step.sp, over ten periods of hold | schematic switches |
+| Comparator trip points at trim codes 0, 32, 63 | benches/model_trip.sp: bench-side binary search at each code | extracted |
+| Comparator input noise (an estimate from .noise) | benches/comparator_noise.sp | extracted |
+
+model_sndr runs these blocks at each corner and sample, then the model with the controller on a coherent tone of 2039 cycles in 4096 conversions (99.6 kHz) at -1 dBFS of the measured range, and prints sndr_db with enob and sfdr_db. model_check runs the dc_codes deck on transistors at typical, the same block runs, and the model without its thermal noise (devices are silent in a transient) at the eight inputs that the transistor run measured, and prints the largest code difference. `make sndr` adds a slow ramp (DNL and INL from its histogram) on the worst run of each corner and writes the model SNDR and linearity record.
+
+## 5. Controller verification
+
+The controller has three checks of its own, each a command bench of the sign-off with no corners.
+
+| Bench | What it does |
+|---|---|
+| logic_bench | Verilator bench around the model with ideal parameters (model/logic_tb.sv): codes against the ideal codes over the range and at every code boundary, over-range inputs, calibration with offsets of both signs planted, resets in mid-conversion and in mid-calibration, valid and cal_done timing, and, with comparator noise on, every trim bit against the majority of its three votes |
+| logic_reset | Icarus reset test (rtl/tb/sar_ctrl_reset_tb.sv) on the RTL and on a gate netlist synthesised in the run, counting every unknown output bit at every clock and reset edge |
+| flow | the stock OpenROAD flow of $FLOW_HOME on ihp-sg13g2 (flow/config.mk, flow/constraint.sdc, scripts/run_flow.sh) with the kit's slow and fast Liberty, a 5 % derate and the 385 ns clock |
+
+The reset release is a false path in flow/constraint.sdc. rst_n is released asynchronously and the controller has no reset synchroniser, but the first edge after the release changes only count[0] and cmp_en, so a release that splits between flip-flops delays calibration by at most one period.
+
+## 6. Results
 
 Every figure below comes from the whole CI run (`.ci/run`, which runs `make test`) on a clean clone of main on 2026-12-26, with seeds 1 to 20 for the mismatch samples. Its verdicts were SIGNOFF OPEN for the converter, with every open row in signoff/pending, and SIGNOFF PASS for the comparator cell. The Netlist column names what the bench simulated: "extracted" is the drawn and extracted comparator with the other blocks as schematics, and "schematic" is a bench without the comparator. signoff labels both as on the schematic, because only the comparator is drawn.
 
@@ -77,7 +115,7 @@ The planted faults were each caught: the latch clock phase slip by decision_time
 
 The whole CI run took 34 minutes 56 seconds of wall time and 240 minutes of CPU time (14,383 s user, 33 s system) on 8 cores. The converter's sign-off runs its benches in the order of the specification's rows, so its 62 cal_offset runs (about 21 minutes) come first and the power bench (about 13 minutes, most of it the gate-level controller run) last. The comparator's own sign-off runs beside it on one core.
 
-## 5. Use
+## 7. Use
 
 Two commands serve most work:
 
@@ -101,7 +139,7 @@ The other targets are listed in the following table.
 | flow | sar_ctrl through the stock OpenROAD flow on two cores into build/flow (FLOW_WORK, FLOW_CORES) |
 | model-check, sndr, datasheet | stop with a message, because their parts are not built yet |
 
-## 6. Tools
+## 8. Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, the OpenROAD flow scripts under $FLOW_HOME, Python 3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff run signoff/sar.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, which CI prints.
 
