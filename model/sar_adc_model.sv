@@ -2,6 +2,8 @@
 // sar_adc_model.sv       real-number model of the converter around sar_ctrl
 // =============================================================================
 
+`timescale 1ns / 1ps
+
 // The parameter file holds one "name value" pair a line, in SI units and in
 // the order of parameter_name() below, written from the block runs at one
 // corner and sample (sarmeas/model.py). A name out of place, a short file or
