@@ -227,6 +227,22 @@ which a diverged Newton iterate had taken to zero. Every bench source now
 divides by the supply parameter instead, and the same deck runs without the
 error.
 
+4.6 The droop bench leaves out the comparator's gate current
+------------------------------------------------------------
+
+hold_droop loads each plate with 5 fF in place of the comparator, so it
+judges the switches alone. The model's dac_step run, which clocks the
+extracted comparator on the held plates, found the input pair's gate current
+while it decides: 0.37 nA at tt and 2.7 nA at ff_hot from a plate at 0.93 V,
+0.37 nA at ff_hot near 0.49 V. Held at 0.93 V for a whole conversion that
+current would move a plate by about 2.6 LSB at ff_hot, but in a conversion the
+plate leaves the extreme after the first comparison. The model carries the
+current at three plate levels, and at ff_hot (sample 8 of make sndr) it moves
+the codes of 801 inputs across the range by one code at most, about 0.44 LSB
+on average beyond 60 % of full scale, as a compression of the gain. The
+hold_droop row stays a figure of the switches, and the whole-circuit runs
+(dc_codes) and the model carry the comparator's share.
+
 5. Layout
 =========
 
@@ -297,3 +313,27 @@ flagged two Via2 cuts that touched and merged into one shape larger than the
 fixed cut size, pSD.j a tie's pSD within 0.30 um of an NMOS gate, and Cnt.g1
 pSD within 0.09 um of a contact on N+ active. The cuts and ties were moved
 apart, and the DRC run of the final drawing is clean.
+
+6. Real-number model
+====================
+
+6.1 Hold leakage integrated over the wrong time unit
+----------------------------------------------------
+
+The model integrated the held-plate current over $realtime times 1e-9, which
+assumed nanoseconds, but the model file had no time scale of its own, and
+Icarus gave it the default of 1 s. The leakage then moved no code: the codes
+of 801 inputs at ff_hot were the same with and without it. The model now
+declares its own 1 ns time scale, and the same comparison moves 207 of the
+801 codes by one.
+
+6.2 A line through two leakage levels
+-------------------------------------
+
+The first dac_step run measured the held-plate current at about 0.05 V and
+0.94 V and the model drew a straight line between them. The comparator's gate
+current rises steeply with the plate voltage, so at ff_hot the line put about
+-1.4 nA at mid level, where the run later measured -0.37 nA. The dac_step
+run now lets the comparator decide again for six periods after the MSB step,
+with both plates near the common mode, and the model follows straight lines
+through the three levels.

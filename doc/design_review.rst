@@ -52,7 +52,9 @@ took, and the bench or test that covers it.
        at 0.9 V, and they sit inside the MOS models.
      - high
      - The model takes the attenuation from a transistor DAC step.
-     - model_check, not built yet (listed in signoff/pending).
+     - model_check, which compares the model with the transistors on the
+       eight inputs of dc_codes at typical; model_sndr prints the
+       attenuation that it takes.
    * - R5
      - One supply for comparator and clock buffer counts the controller's
        clock load, about 200 fJ at ff_hot.
@@ -112,7 +114,8 @@ took, and the bench or test that covers it.
      - medium
      - The parasitic stays below 2 % of the array, and the tone is at -1 dBFS
        of the measured range.
-     - gain_error in dc_codes; model_sndr, not built yet.
+     - gain_error in dc_codes; model_sndr, whose tone is at -1 dBFS of the
+       range that the attenuation of the same run gives.
    * - R13
      - A 1.14 x 1.14 um unit is below the minimum MIM area of 1.30 um2.
      - low

@@ -136,8 +136,10 @@ The other targets are listed in the following table.
 | layout-image | redraws doc/img/comparator_layout.png |
 | drift | 20 samples calibrated at -40 C and measured at 125 C with their codes held |
 | drift-warm | the same samples calibrated at 27 C and measured at 72 C |
+| model-check | model_check at tt: the dc_codes transistor run and the model on the same eight inputs (about 10 minutes on one core) |
+| sndr | model_sndr at every corner with 10 mismatch samples each, then a ramp on the worst run of each corner, into the model SNDR and linearity record and doc/img/model_*.png (about 8 minutes on 7 cores) |
+| datasheet | writes doc/datasheet.rst from the last sign-off runs in build/signoff, and runs both sign-offs first if there are none |
 | flow | sar_ctrl through the stock OpenROAD flow on two cores into build/flow (FLOW_WORK, FLOW_CORES) |
-| model-check, sndr, datasheet | stop with a message, because their parts are not built yet |
 
 ## 8. Tools
 
