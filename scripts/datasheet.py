@@ -84,8 +84,9 @@ def spec_items(report):
 
 
 def run_label(report_path):
+    """Date of a report and the commit of the checkout that holds it."""
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=report_path.parent,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     return f"{stamp:%Y-%m-%d %H:%M} UTC, commit {commit}"
 
@@ -328,7 +329,7 @@ def main():
     parser.add_argument("--out", default="doc/datasheet.rst")
     args = parser.parse_args()
     try:
-        text = document(ROOT / args.sar, ROOT / args.comparator)
+        text = document((ROOT / args.sar).resolve(), (ROOT / args.comparator).resolve())
     except (DatasheetError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
