@@ -2,7 +2,6 @@
 # model_blocks.py        block parameters of the real-number model
 # ==============================================================================
 
-import os
 import resource
 import subprocess
 import sys
@@ -10,7 +9,7 @@ import time
 from pathlib import Path
 
 from .ngspice_log import LogError, checked_values
-from .power import ROOT, deck_text
+from .power import ROOT, command_environment, deck_text
 
 BENCHES = ROOT / "benches"
 BITS = tuple(range(9, -1, -1))
@@ -189,11 +188,9 @@ def report(params):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist and folder.is_dir()):
-        print("model_blocks: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    if not (environment := command_environment("model_blocks")):
         return 1
+    folder, header, netlist = environment
 
     times = {}
     try:

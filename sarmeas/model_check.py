@@ -2,16 +2,14 @@
 # model_check.py         model against transistors on the eight DC inputs
 # ==============================================================================
 
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 from . import dc_codes, model
 from .model_blocks import BlockError, measure
 from .model_sndr import model_params, model_seed
 from .ngspice_log import LogError, checked_values
-from .power import ROOT, RunError, deck_text
+from .power import ROOT, RunError, command_environment, deck_text
 
 POINTS = dc_codes.POINTS
 
@@ -46,12 +44,9 @@ def code_error(transistor, modelled):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist and folder.is_dir() and "SIGNOFF_TEMP" in os.environ):
-        print("model_check: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set",
-              file=sys.stderr)
+    if not (environment := command_environment("model_check", "SIGNOFF_TEMP", "SIGNOFF_VREF")):
         return 1
+    folder, header, netlist = environment
 
     # Devices are silent in a transient, so the model runs without its
     # thermal noise for the comparison.

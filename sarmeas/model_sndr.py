@@ -4,11 +4,10 @@
 
 import os
 import sys
-from pathlib import Path
 
 from . import model
 from .model_blocks import BlockError, measure
-from .power import RunError
+from .power import RunError, command_environment
 
 TONE_COUNT = 4096
 TONE_CYCLES = 2039        # prime, so every conversion lands on a new phase
@@ -18,7 +17,7 @@ TONE_LEVEL_DB = -1.0
 def model_params(blocks, thermal_noise):
     """Model parameters from the block runs and the corner's settings."""
     params = {name: blocks[name] for name in model.PARAMETERS if name in blocks}
-    params["vref"] = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    params["vref"] = float(os.environ["SIGNOFF_VREF"])
     params["temp_c"] = float(os.environ["SIGNOFF_TEMP"])
     params["thermal_noise"] = 1.0 if thermal_noise else 0.0
     return params
@@ -49,12 +48,9 @@ def describe(params, blocks):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist and folder.is_dir() and "SIGNOFF_TEMP" in os.environ):
-        print("model_sndr: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set",
-              file=sys.stderr)
+    if not (environment := command_environment("model_sndr", "SIGNOFF_TEMP", "SIGNOFF_VREF")):
         return 1
+    folder, header, netlist = environment
 
     try:
         blocks = measure(folder, header, netlist)

@@ -44,6 +44,21 @@ def inline(path, root=ROOT, seen=()):
     return "\n".join(lines)
 
 
+def command_environment(bench, *names):
+    """(run folder, header, netlist) of a command bench, or None after a message.
+
+    names are further SIGNOFF_ variables that the bench needs.
+    """
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    missing = [name for name in names if name not in os.environ]
+    if not (header and netlist and folder.is_dir()) or missing:
+        wanted = ", ".join(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", *names])
+        print(f"{bench}: {wanted} must be set", file=sys.stderr)
+        return None
+    return folder, header, netlist
+
+
 def deck_text(bench, includes):
     """A runnable deck: title, the given includes, then the bench body."""
     body = inline(bench).split("\n", 1)[1]
@@ -64,11 +79,9 @@ def total(figures):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist and folder.is_dir()):
-        print("power: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+    if not (environment := command_environment("power")):
         return 1
+    folder, header, netlist = environment
     if not GATES.is_file():
         print(f"power: {GATES} is missing; run make gates", file=sys.stderr)
         return 1
