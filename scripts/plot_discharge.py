@@ -52,7 +52,7 @@ def main(argv=None):
     axis.plot(time_ns[shown] - start, intn[shown], lw=1.5, label="intN")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("Comparator first stage, +1 mV input, typical corner", fontsize=9)
+    axis.set_title("Comparator first stage, extracted, +1 mV input, typical corner", fontsize=9)
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=8, loc="center right")
     figure.tight_layout()

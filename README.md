@@ -38,7 +38,7 @@ The bench clock is 2.6 MHz. A conversion takes 13 periods: two of sampling, ten 
 
 The trim code is held from cal_done until the next reset, while the offset that it cancels and the trim's own step move with temperature. rst_n must therefore be pulsed again after the die temperature has changed by more than 45 C since cal_done. The figure comes from `make drift` (20 mismatch samples at typical with the extracted comparator, calibrated at -40 C and measured at 125 C): their drift rates have a standard deviation of 8.9 uV/C, and a rate three standard deviations beyond the mean uses up in 45 C the 1.26 mV that the worst calibration of the sign-off draws (1.24 mV at ff_hot, calibration convergence record) leaves below the 2.5 mV residual limit. `make drift-warm` calibrates the same samples at 27 C and holds their codes at 72 C, where the worst of them leaves 1.11 mV (temperature drift record).
 
-The comparator's first stage stops the slower node at its quenching point. The picture below is from the decision_time bench at tt, with a +1 mV input, on the schematic before the comparator was drawn.
+The comparator's first stage stops the slower node at its quenching point. The picture below is from the decision_time bench at tt, with a +1 mV input, on the drawn and extracted comparator (`signoff sim signoff/sar.toml decision_time --corner tt`, then scripts/plot_discharge.py). intN falls to ground while intP stops near 0.66 V.
 
 ![intP and intN over one decision](doc/img/comparator_discharge.png)
 
