@@ -2,10 +2,10 @@
 # model_blocks.py        block parameters of the real-number model
 # ==============================================================================
 
-import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .ngspice_log import LogError, checked_values
@@ -19,6 +19,7 @@ CODES = {"trip_32": 32, "trip_0": 0, "trip_63": 63}
 PARAMETERS = (*GROUPS, "ctop_p", "ctop_n", "leak_low_v", "leak_low_a", "leak_mid_v", "leak_mid_a",
               "leak_high_v", "leak_high_a", "trip_32", "trip_0", "trip_63", "noise_v", "tint_s")
 RUN_MINUTES = 10
+LANES = (("trip",), ("caps", "dac_step", "noise"))
 
 # model_trip.sp reaches about +-60 mV, so a search that ends beyond this
 # stopped at its end of range, not at the trip point.
@@ -42,24 +43,21 @@ class BlockError(Exception):
 # ------------------------------------------------------------------------------
 
 def run_deck(folder, name, bench, header, netlist, names):
-    """The named figures of one ngspice run of bench, and its (wall, CPU) seconds."""
+    """The named figures of one ngspice run of bench, and its wall seconds."""
     deck = Path(folder) / f"{name}.sp"
     log_path = Path(folder) / f"{name}.log"
     deck.write_text(deck_text(bench, [header, netlist]))
     started = time.monotonic()
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         try:
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                   stderr=subprocess.STDOUT, timeout=RUN_MINUTES * 60)
         except subprocess.TimeoutExpired:
             raise BlockError(f"the {name} run took longer than {RUN_MINUTES} minutes; see {log_path}") from None
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = finished.ru_utime + finished.ru_stime - used.ru_utime - used.ru_stime
     if done.returncode:
         raise BlockError(f"ngspice stopped with exit code {done.returncode} in the {name} run; see {log_path}")
     figures = figures_of(log_path.read_text(errors="replace"), names, name)
-    return figures, (time.monotonic() - started, cpu)
+    return figures, time.monotonic() - started
 
 
 def figures_of(text, names, run="block"):
@@ -149,13 +147,25 @@ def parameters(caps, step, trip, noise):
 
 
 def measure(folder, header, netlist, times=None):
-    """Run the block decks in folder, one after the other, and return the model's parameters.
-    times, if given, receives (wall, CPU) seconds for each run."""
-    figures = {}
-    for name, deck, names in RUNS:
-        figures[name], spent = run_deck(folder, name, BENCHES / deck, header, netlist, names)
-        if times is not None:
-            times[name] = spent
+    """Run the block decks in folder and return the model's parameters.
+
+    The trip search, the longest run, goes beside the other three, so the
+    parameters take two cores for about 40 s instead of one for 75 s. times,
+    if given, receives the wall seconds of each run.
+    """
+    runs = {name: (BENCHES / deck, names) for name, deck, names in RUNS}
+
+    def lane(names):
+        return {name: run_deck(folder, name, runs[name][0], header, netlist, runs[name][1])
+                for name in names}
+
+    results = {}
+    with ThreadPoolExecutor(len(LANES)) as pool:
+        for done in pool.map(lane, LANES):
+            results |= done
+    if times is not None:
+        times |= {name: spent for name, (_, spent) in results.items()}
+    figures = {name: found for name, (found, _) in results.items()}
     return parameters(figures["caps"], figures["dac_step"], figures["trip"], figures["noise"])
 
 
@@ -200,8 +210,8 @@ def main():
         return 1
     for line in report(params):
         print(line)
-    for name, (wall, cpu) in times.items():
-        print(f"{name} run: {wall:.1f} s wall, {cpu:.1f} s CPU")
+    for name, wall in times.items():
+        print(f"{name} run: {wall:.1f} s wall")
     return 0
 
 

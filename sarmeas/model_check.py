@@ -4,6 +4,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from . import dc_codes, model
 from .model_blocks import BlockError, measure
@@ -48,11 +49,15 @@ def main():
         return 1
     folder, header, netlist = environment
 
+    # The eight-point run is the long one, so the block runs go beside it.
     # Devices are silent in a transient, so the model runs without its
     # thermal noise for the comparison.
     try:
-        inputs, transistor, transistor_trim = transistor_codes(folder, header, netlist)
-        blocks = measure(folder, header, netlist)
+        with ThreadPoolExecutor(2) as pool:
+            eight_points = pool.submit(transistor_codes, folder, header, netlist)
+            block_runs = pool.submit(measure, folder, header, netlist)
+            inputs, transistor, transistor_trim = eight_points.result()
+            blocks = block_runs.result()
         params = model_params(blocks, thermal_noise=False)
         model.write_params(folder / "params.txt", params)
         vvp = model.build(folder / "model")

@@ -30,7 +30,7 @@ BENCH_NETLIST = {
     "logic_bench": "model",
     "logic_reset": "model",
     "flow": "extracted",
-    "comparator": "extracted",
+    "comparator": "drawn",
 }
 
 # Recalibration rule of the temperature drift record (make drift)
@@ -112,8 +112,18 @@ def limit_text(row):
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    text = " and ".join(parts) or "reported"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    if not parts:
+        return "reported"
+    text = " and ".join(parts) + " " + row.get("unit", "")
+    return text.strip() + (" (stretch)" if row.get("stretch") else "")
+
+
+def stretch_status(row, value):
+    """met, missed or reported, for a row that the sign-off prints without judging."""
+    if "min" not in row and "max" not in row:
+        return "reported"
+    inside = row.get("min", value) <= value <= row.get("max", value)
+    return "met" if inside else "missed"
 
 
 def worst_entry(row, entries):
@@ -132,9 +142,9 @@ def worst_entry(row, entries):
 def condition(row, entry):
     where = entry["where"]
     samples = row.get("samples")
-    if row.get("statistic"):
-        return f"{where}, {row['statistic']} of {samples} samples"
-    return f"{where}, worst of {samples} samples" if samples else where
+    if row.get("statistic") or not samples:
+        return where
+    return f"{where}, worst of {samples} samples"
 
 
 def performance_rows(config, folder, label):
@@ -146,15 +156,16 @@ def performance_rows(config, folder, label):
         bench = row["figure"].split(".")[0]
         entries = values.get(row["name"], [])
         entry = worst_entry(row, entries)
-        status = items.get(row["name"], {}).get("status", "not run")
+        status = {"pass": "met", "fail": "missed"}.get(items.get(row["name"], {}).get("status"), "not run")
         if entry is None:
             figure, where = "no figure", "-"
         else:
             figure = f"{float(entry['value']):.4g} {row.get('unit', '')}".strip()
             where = condition(row, entry)
-        table.append([row.get("about", row["name"]), limit_text(row) + " " + row.get("unit", ""),
-                      figure, where, BENCH_NETLIST.get(bench, "schematic"),
-                      f"{bench} ({label})", status])
+            if row.get("stretch"):
+                status = stretch_status(row, float(entry["value"]))
+        table.append([row.get("about", row["name"]), limit_text(row), figure, where,
+                      BENCH_NETLIST.get(bench, "schematic"), f"{bench} ({label})", status])
     return table
 
 
@@ -279,10 +290,10 @@ def document(sar_folder, comparator_folder):
         "The DAC steps are scaled by the share of the arrays in the whole top-plate",
         "capacitance, and the sampled input is not, so the codes reach 0 and 1023 before",
         "the differential input reaches the reference. The range follows from the gain",
-        "error of the eight-point run (dc_codes) at each corner, as given in the",
-        "following table. Beyond it the codes saturate at 0 and 1023.",
+        "error of the eight-point run (dc_codes) at each corner with vref at 1.0 V, as",
+        "given in the following table. Beyond it the codes saturate at 0 and 1023.",
         "",
-        *list_table(["Corner", "Gain error", "Saturation input", "Range (peak to peak)"],
+        *list_table(["Corner", "Gain error", "Differential input at saturation", "Range (peak to peak)"],
                     input_range_rows(values)),
         "6. Calibration and temperature",
         "==============================",

@@ -56,3 +56,9 @@ def test_saturation_input_follows_the_gain_error():
     assert rows[0][0] == "tt"
     assert rows[0][2] == "+-0.9804 V"
     assert rows[1][2] == "+-0.9901 V"
+
+
+def test_stretch_status_judges_its_own_bound():
+    assert datasheet.stretch_status({"min": 59}, 59.15) == "met"
+    assert datasheet.stretch_status({"max": 250}, 260.0) == "missed"
+    assert datasheet.stretch_status({}, 3.2) == "reported"

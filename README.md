@@ -58,7 +58,7 @@ The chip-level model (model/sar_adc_model.sv) wraps the same rtl/sar_ctrl.sv tha
 | Top reset | at the falling edge of topreset each plate holds vss plus its kT/C noise |
 | DAC | a floating plate moves by vref * sum(C_k * delta b_k) / C_top for the groups k that switch, with C_k the group's capacitance and C_top the whole plate capacitance, so the top-plate parasitic scales the DAC steps and not the input |
 | Cal switch | in calibration the two plates are one node of C_top,p + C_top,n |
-| Hold leakage | each floating plate drifts by I(v) * t / C_top, with I(v) a straight line through the currents measured at a high and a low plate level |
+| Hold leakage | each floating plate drifts by I(v) * t / C_top, with I(v) straight lines through the currents measured at a low, a mid and a high plate level, the comparator's gate current included |
 | Comparator | in the low half of each clock period with cmp_en high, dec = (v_topp - v_topn + n > v_trip(trim)), with n a Gaussian draw of the comparator noise and v_trip a straight line through the trip points at trim codes 0, 32 and 63 |
 | Reference | vref, the corner's 1.0 V |
 
@@ -68,7 +68,7 @@ Random draws come from a seeded xorshift generator, so Icarus and Verilator give
 |---|---|---|
 | C_k of each binary group of both arrays, with the sample's cap_cmim mismatch | benches/model_caps.sp: one group switched at a time, charge into the held top plate | schematic |
 | C_top,p and C_top,n, and so the attenuation | benches/model_dac_step.sp: one MSB step of the DAC after sampling, with the sampling switches and the comparator as load | extracted comparator |
-| Hold leakage at a high and a low plate level | benches/model_dac_step.sp, over ten periods of hold | schematic switches |
+| Hold leakage at about 0.05, 0.49 and 0.93 V | benches/model_dac_step.sp: the charge into each plate over whole periods of hold, before and after the MSB step, with the comparator deciding | schematic switches, extracted comparator |
 | Comparator trip points at trim codes 0, 32, 63 | benches/model_trip.sp: bench-side binary search at each code | extracted |
 | Comparator input noise (an estimate from .noise) | benches/comparator_noise.sp | extracted |
 
@@ -88,18 +88,18 @@ The reset release is a false path in flow/constraint.sdc. rst_n is released asyn
 
 ## 6. Results
 
-Every figure below comes from the whole CI run (`.ci/run`, which runs `make test`) on a clean clone of main on 2026-12-26, with seeds 1 to 20 for the mismatch samples. Its verdicts were SIGNOFF OPEN for the converter, with every open row in signoff/pending, and SIGNOFF PASS for the comparator cell. The Netlist column names what the bench simulated: "extracted" is the drawn and extracted comparator with the other blocks as schematics, and "schematic" is a bench without the comparator. signoff labels both as on the schematic, because only the comparator is drawn.
+Every figure below comes from the whole CI run (`.ci/run`, which runs `make test`) on a clean clone of main at commit 9b55515 on 2026-12-26, with signoff's fixed seeds for the mismatch samples. Both verdicts were SIGNOFF PASS, and signoff/pending holds no row. The Netlist column names what the bench simulated: "extracted" is the drawn and extracted comparator with the other blocks as schematics, "schematic" is a bench without the comparator, and "model" is the real-number model with its parameters from block runs at the same corner and sample. signoff labels every converter row as on the schematic, because only the comparator is drawn. doc/datasheet.rst collects the same run (`make datasheet`).
 
 | Row | Limit | Worst figure | Corners | Netlist | Run |
 |---|---|---|---|---|---|
-| Eight DC codes, distance from the fitted line, typical | 3 LSB | 0.39 LSB (trim code 31, cal_done at 8.86 us) | tt | extracted | dc_codes |
+| Eight DC codes, distance from the fitted line, typical | 3 LSB | 0.39 LSB (trim code 31) | tt | extracted | dc_codes |
 | Eight DC codes, distance from the fitted line | 3 LSB | 0.46 LSB | tt, ss_cold, ff_hot | extracted | dc_codes |
 | Offset error (reported) | | 0.38 LSB | tt, ss_cold, ff_hot | extracted | dc_codes |
 | Gain error (reported) | | 2.05 % | tt, ss_cold, ff_hot | extracted | dc_codes |
 | Offset error with both inputs at 0 V and at 1.0 V through calibration | 2 LSB | 0.13 LSB | tt | extracted | dc_codes |
 | Total power at 200 kS/s | 15 uW | 5.54 uW (1.39 analog, 0.72 reference, 3.44 logic) | tt | extracted | power |
 | Residual offset after calibration | 2.5 mV | 1.15 mV | tt, ss_cold, ff_hot, 20 samples each | extracted | cal_offset |
-| Untrimmed offset, sigma of 20 samples (reported) | | 3.26 mV (trim codes 22 to 46 used) | tt, ss_cold, ff_hot | extracted | cal_offset |
+| Untrimmed offset, sigma of 20 samples (reported) | | 3.26 mV | tt, ss_cold, ff_hot | extracted | cal_offset |
 | Residual offset with +10 and -10 mV planted at the input | 2.5 mV | 0.31 mV | tt | extracted | cal_offset |
 | Comparator noise (estimate from .noise) | 0.6 mV rms | 0.175 mV | tt, ss_cold, ff_hot | extracted | comparator_noise |
 | Comparator noise at the crossings: fast and slow process, each at 1.08 V and 125 C | 0.6 mV rms | 0.186 mV | ff_hot at 1.08 V, ss_cold at 125 C | extracted | comparator_noise |
@@ -108,12 +108,25 @@ Every figure below comes from the whole CI run (`.ci/run`, which runs `make test
 | Decision time at 1 mV | 20 ns | 6.6 ns | tt, ss_cold, ff_hot | extracted | decision_time |
 | Decision time at 1 mV, comparator cell sign-off | 20 ns | 6.6 ns | tt, ss_cold, ff_hot | extracted | decision_time (comparator.toml) |
 | Hold droop over one conversion | 0.5 LSB | 0.30 LSB (from the charge off the plates) | tt, ss_cold, ff_hot | schematic | hold_droop |
+| SNDR near Nyquist, -1 dBFS | 56 dB | 59.15 dB (ENOB 9.53) | tt, ss_cold, ff_hot, 10 samples each | model | model_sndr |
+| SNDR near Nyquist (stretch) | 59 dB | 59.15 dB | tt, ss_cold, ff_hot, 10 samples each | model | model_sndr |
+| SNDR near Nyquist, two samples at typical | 56 dB | 60.44 dB | tt | model | model_sndr |
+| Model against transistors, largest code difference on eight DC inputs | 1 LSB | 0 LSB (trim code 31 in both) | tt | model and extracted | model_check |
+| Controller bench around the model, failed checks | 0 | 0 of 13971 | | model | logic_bench |
+| Unknown outputs after reset, RTL and gate netlist in Icarus | 0 | 0 | | model (RTL) and gate netlist | logic_reset |
+| Setup slack, slow and fast Liberty, 5 % derate | 0 ns | 171.2 ns | slow, fast | extracted (routed controller) | flow |
+| Hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.176 ns | slow, fast | extracted (routed controller) | flow |
+| Routing violations | 0 | 0 | | extracted (routed controller) | flow |
 | Comparator DRC, LVS | 0 errors, match | 0 errors, 192 devices and 13 ports match | | drawn | comparator.toml |
 | Comparator area (reported) | | 1702 um2 | | drawn | comparator.toml |
 
-The planted faults were each caught: the latch clock phase slip by decision_time, and the trim row slip in the drawing by LVS. The project's own layout rule check found no LU.b and no wide-metal spacing violation on the drawn comparator. The crossings of the passives with the transistors and of supply with temperature were run outside CI, with every row met (corner crossings record). The real-number model with its SNDR and agreement rows, and the controller's own bench, reset test and OpenROAD flow are not built yet and stand in signoff/pending. The blocks other than the comparator are not drawn.
+The SNDR is lowest at ff_hot, where the comparator input pair's gate current (2.7 nA from a plate at 0.93 V, 0.37 nA near 0.49 V) compresses the codes near full scale and brings the SFDR down to 70.5 dB in the worst sample. At tt and ss_cold the worst samples give 60.07 and 60.22 dB. `make sndr` records every run and a ramp on the worst run of each corner (model SNDR and linearity record): the worst DNL is 0.68 LSB and the worst INL 0.57 LSB, both at ff_hot, with no missing code. The picture below is the spectrum of that worst run.
 
-The whole CI run took 34 minutes 56 seconds of wall time and 240 minutes of CPU time (14,383 s user, 33 s system) on 8 cores. The converter's sign-off runs its benches in the order of the specification's rows, so its 62 cal_offset runs (about 21 minutes) come first and the power bench (about 13 minutes, most of it the gate-level controller run) last. The comparator's own sign-off runs beside it on one core.
+![Model output spectrum, worst run](doc/img/model_spectrum.png)
+
+The planted faults were each caught: the latch clock phase slip by decision_time, the missing row of 16 units in the P array's MSB group by the two-sample SNDR row (45.1 dB), the trim search with the conversion's sense by the controller bench (12448 failed checks), and the trim row slip in the drawing by LVS. The project's own layout rule check found no LU.b and no wide-metal spacing violation on the drawn comparator. The crossings of the passives with the transistors and of supply with temperature were run outside CI, with every row met (corner crossings record). The blocks other than the comparator are not drawn.
+
+The whole CI run took 41 minutes 10 seconds of wall time and 273 minutes of CPU time (16,328 s user, 53 s system) on 8 cores. The converter's sign-off runs its benches in the order of the specification's rows. Its 60 cal_offset runs fill the first 17 minutes, then the eight-point runs, the power bench (11 minutes) and the 30 model_sndr runs share the cores, and the run ends on the model_check and the two calibration-level eight-point runs (8 to 10 minutes each), then the planted faults (under 2 minutes). The comparator's own sign-off runs beside it on one core.
 
 ## 7. Use
 
