@@ -67,7 +67,10 @@ bdiff vin_diff 0 v = v(vinp) - v(vinn)
 * The output latch starts set, because an operating point can leave it midway.
 .ic v(xadc.xcomp.q)={vdd} v(xadc.xcomp.qb)=0
 
-.tran 1n {127.5*period} 0 2n
+* The edges and decisions set the time steps. A 2 ns maximum step gave the
+* same codes and trim code at every corner as this 5 ns one, in about a
+* fifth more time.
+.tran 1n {127.5*period} 0 5n
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -5,7 +5,6 @@
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .ngspice_log import LogError, checked_values
@@ -19,7 +18,6 @@ CODES = {"trip_32": 32, "trip_0": 0, "trip_63": 63}
 PARAMETERS = (*GROUPS, "ctop_p", "ctop_n", "leak_low_v", "leak_low_a", "leak_mid_v", "leak_mid_a",
               "leak_high_v", "leak_high_a", "trip_32", "trip_0", "trip_63", "noise_v", "tint_s")
 RUN_MINUTES = 10
-LANES = (("trip",), ("caps", "dac_step", "noise"))
 
 # model_trip.sp reaches about +-60 mV, so a search that ends beyond this
 # stopped at its end of range, not at the trip point.
@@ -147,25 +145,13 @@ def parameters(caps, step, trip, noise):
 
 
 def measure(folder, header, netlist, times=None):
-    """Run the block decks in folder and return the model's parameters.
-
-    The trip search, the longest run, goes beside the other three, so the
-    parameters take two cores for about 40 s instead of one for 75 s. times,
-    if given, receives the wall seconds of each run.
-    """
-    runs = {name: (BENCHES / deck, names) for name, deck, names in RUNS}
-
-    def lane(names):
-        return {name: run_deck(folder, name, runs[name][0], header, netlist, runs[name][1])
-                for name in names}
-
-    results = {}
-    with ThreadPoolExecutor(len(LANES)) as pool:
-        for done in pool.map(lane, LANES):
-            results |= done
-    if times is not None:
-        times |= {name: spent for name, (_, spent) in results.items()}
-    figures = {name: found for name, (found, _) in results.items()}
+    """Run the block decks in folder, one after the other, and return the model's
+    parameters. times, if given, receives the wall seconds of each run."""
+    figures = {}
+    for name, deck, names in RUNS:
+        figures[name], spent = run_deck(folder, name, BENCHES / deck, header, netlist, names)
+        if times is not None:
+            times[name] = spent
     return parameters(figures["caps"], figures["dac_step"], figures["trip"], figures["noise"])
 
 
