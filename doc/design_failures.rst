@@ -243,6 +243,24 @@ on average beyond 60 % of full scale, as a compression of the gain. The
 hold_droop row stays a figure of the switches, and the whole-circuit runs
 (dc_codes) and the model carry the comparator's share.
 
+4.7 CI over 40 minutes with the model's benches
+------------------------------------------------
+
+With model_sndr (30 runs), model_check and the controller's benches added, the
+whole CI run took 41 min 10 s (commit 9b55515). The converter's sign-off
+queues its runs in the order of the specification's rows, so model_check and
+the two calibration-level eight-point runs start only once the 30 model_sndr
+runs have started, and end the run. Running each model_sndr's block decks in
+two lanes shortened the planted-fault rerun but overloaded the cores in the
+middle of the run and slowed the eight-point runs from 8 to 12.7 minutes
+(41 min 55 s). A 5 ns maximum step in dc_codes gave the same codes at every
+corner but little time under full load (41 min 15 s). The same step in
+cal_offset, whose 62 runs fill the first half of the run, moved the residuals
+of 20 samples at tt by 7 uV at most and cut each run by a sixth when run
+alone. In the whole run at 0440942, with both 5 ns steps and one lane again,
+the runs were not faster under full load, but the run ended at 39 min 55 s,
+with model_check started half a minute earlier. The margin stays small.
+
 5. Layout
 =========
 

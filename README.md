@@ -88,7 +88,7 @@ The reset release is a false path in flow/constraint.sdc. rst_n is released asyn
 
 ## 6. Results
 
-Every figure below comes from the whole CI run (`.ci/run`, which runs `make test`) on a clean clone of main at commit 9b55515 on 2026-12-26, with signoff's fixed seeds for the mismatch samples. Both verdicts were SIGNOFF PASS, and signoff/pending holds no row. The Netlist column names what the bench simulated: "extracted" is the drawn and extracted comparator with the other blocks as schematics, "schematic" is a bench without the comparator, and "model" is the real-number model with its parameters from block runs at the same corner and sample. signoff labels every converter row as on the schematic, because only the comparator is drawn. doc/datasheet.rst collects the same run (`make datasheet`).
+Every figure below comes from the whole CI run (`.ci/run`, which runs `make test`) on a clean clone of main at commit 0440942 on 2026-12-26, with signoff's fixed seeds for the mismatch samples. Both verdicts were SIGNOFF PASS, and signoff/pending holds no row. The Netlist column names what the bench simulated: "extracted" is the drawn and extracted comparator with the other blocks as schematics, "schematic" is a bench without the comparator, and "model" is the real-number model with its parameters from block runs at the same corner and sample. signoff labels every converter row as on the schematic, because only the comparator is drawn. doc/datasheet.rst collects the same run (`make datasheet`).
 
 | Row | Limit | Worst figure | Corners | Netlist | Run |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The SNDR is lowest at ff_hot, where the comparator input pair's gate current (2.
 
 The planted faults were each caught: the latch clock phase slip by decision_time, the missing row of 16 units in the P array's MSB group by the two-sample SNDR row (45.1 dB), the trim search with the conversion's sense by the controller bench (12448 failed checks), and the trim row slip in the drawing by LVS. The project's own layout rule check found no LU.b and no wide-metal spacing violation on the drawn comparator. The crossings of the passives with the transistors and of supply with temperature were run outside CI, with every row met (corner crossings record). The blocks other than the comparator are not drawn.
 
-The whole CI run took 41 minutes 10 seconds of wall time and 273 minutes of CPU time (16,328 s user, 53 s system) on 8 cores. The converter's sign-off runs its benches in the order of the specification's rows. Its 60 cal_offset runs fill the first 17 minutes, then the eight-point runs, the power bench (11 minutes) and the 30 model_sndr runs share the cores, and the run ends on the model_check and the two calibration-level eight-point runs (8 to 10 minutes each), then the planted faults (under 2 minutes). The comparator's own sign-off runs beside it on one core.
+The whole CI run took 39 minutes 55 seconds of wall time and 277 minutes of CPU time (16,593 s user, 56 s system) on 8 cores. The converter's sign-off runs its benches in the order of the specification's rows. Its 60 cal_offset runs fill the first 18 minutes, then the eight-point runs, the power bench (about 12 minutes) and the 30 model_sndr runs share the cores, and the run ends on model_check and the two calibration-level eight-point runs (about 7 minutes each), then the planted faults (about 1.5 minutes). The comparator's own sign-off runs beside it on one core. The margin to 40 minutes is small. The runs before this one took 41 to 42 minutes, and the design failures record lists what was changed (design failure 4.7).
 
 ## 7. Use
 
