@@ -120,7 +120,7 @@ Every figure below comes from the whole CI run (`.ci/run`, which runs `make test
 | Comparator DRC, LVS | 0 errors, match | 0 errors, 192 devices and 13 ports match | | drawn | comparator.toml |
 | Comparator area (reported) | | 1702 um2 | | drawn | comparator.toml |
 
-The SNDR is lowest at ff_hot, where the comparator input pair's gate current (2.7 nA from a plate at 0.93 V, 0.37 nA near 0.49 V) compresses the codes near full scale and brings the SFDR down to 70.5 dB in the worst sample. At tt and ss_cold the worst samples give 60.07 and 60.22 dB. `make sndr` records every run and a ramp on the worst run of each corner (model SNDR and linearity record): the worst DNL is 0.68 LSB and the worst INL 0.57 LSB, both at ff_hot, with no missing code. The picture below is the spectrum of that worst run.
+The SNDR is lowest at ff_hot, where the comparator input pair's gate current (2.7 nA from a plate at 0.93 V and 0.37 nA near 0.49 V in the model_dac_step run of ff_hot sample 8, extracted comparator) compresses the codes near full scale and brings the SFDR down to 70.5 dB in the worst sample. At tt and ss_cold the worst samples give 60.07 and 60.22 dB. `make sndr` records every run and a ramp on the worst run of each corner (model SNDR and linearity record): the worst DNL is 0.68 LSB and the worst INL 0.57 LSB, both at ff_hot, with no missing code. The picture below is the spectrum of that worst run.
 
 ![Model output spectrum, worst run](doc/img/model_spectrum.png)
 
