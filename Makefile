@@ -70,14 +70,19 @@ plot-tools:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The comparator's own sign-off runs beside the converter's on one core,
-# because the converter's run ends on its two longest benches with cores idle.
+# The sign-offs of the drawn blocks run one after another on one core beside
+# the converter's, because the converter's run ends on its two longest benches
+# with cores idle.
+BLOCK_CHECKS := $(COMPARATOR_CHECK) signoff/cdac.toml signoff/sample_switch.toml signoff/clock_buffer.toml
+
 test: build unit rules
 	status=0; \
-	$(SIGNOFF) run $(COMPARATOR_CHECK) -j 1 > build/comparator_signoff.log 2>&1 & cell=$$!; \
+	( failed=0; for check in $(BLOCK_CHECKS); do \
+	    $(SIGNOFF) run $$check -j 1 || failed=1; \
+	  done; exit $$failed ) > build/block_signoff.log 2>&1 & blocks=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
-	wait $$cell || status=1; \
-	cat build/comparator_signoff.log; \
+	wait $$blocks || status=1; \
+	cat build/block_signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

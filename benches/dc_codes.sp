@@ -3,6 +3,14 @@ dc_codes: calibration and eight DC conversions of the whole converter
 * dc_codes.sp            eight DC codes of the whole converter
 * ==============================================================================
 
+* Each sign-off configuration lists one drawn block, so the deck brings the
+* files of every block. Where a block is a listed cell, the sign-off
+* netlist's copy wins.
+.include ../circuits/sample_switch.sp
+.include ../circuits/cdac.sp
+.include ../circuits/comparator.sp
+.include ../circuits/offset_trim.sp
+.include ../circuits/clock_buffer.sp
 .include ../circuits/sar_adc.sp
 
 .param vdd=1.2 vref=1.0

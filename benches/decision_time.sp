@@ -49,8 +49,11 @@ Rt0   0     trim0 10k
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-* The clock buffer is not a cell of the comparator's own configuration, so the
-* deck brings it. Where it is a listed cell, the sign-off netlist's copy wins.
+* Each sign-off configuration lists one drawn block, so the deck brings the
+* files of both. Where a block is a listed cell, the sign-off netlist's copy
+* wins.
+.include ../circuits/comparator.sp
+.include ../circuits/offset_trim.sp
 .include ../circuits/clock_buffer.sp
 Xbuf  clk cmp_en clkc clkc_b clkl vdd vss clock_buffer
 Xdut  inp inn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd vss comparator
