@@ -177,9 +177,16 @@ def latchup(regions, top, dbu):
 # ------------------------------------------------------------------------------
 # The wide part of a layer is what a square of the width fits into. A line of
 # exactly the width shrinks to nothing and drops out, so only wider lines stay.
-# The outline edges of the wide part are checked against every edge of the
-# layer, which also finds two wide lines facing each other and a notch inside
-# one polygon. Markers of one gap found from both sides are merged to one.
+# Every edge of the wide part is checked against every edge of the layer, also
+# where it runs on under a small pad of the wide line, as in the kit's deck.
+# This finds two wide lines facing each other and a notch inside one polygon as
+# well. Where TopMetal2 is cut at an inductor, the cut is no edge of a line and
+# is left out.
+#
+# The run is taken on the wide edge. The parts of it that face metal closer
+# than the space are merged along the edge, and the run is the length of each
+# merged part, so small jogs on either line do not split it. Markers of one gap
+# found from both sides are merged to one.
 
 def wide_spacing(metal, inductor, width, run, space, dbu):
     steps = to_dbu(width, dbu)
@@ -188,13 +195,20 @@ def wide_spacing(metal, inductor, width, run, space, dbu):
     half = steps // 2
 
     wide = (metal - inductor).sized(-half).sized(half)
-    outline = metal.edges() & wide.edges()
+    outline = wide.edges() - (inductor.edges() - metal.edges())
     pairs = outline.separation_check(metal.edges(), to_dbu(space, dbu), False, db.Metrics.Projection,
-                                     None, to_dbu(run, dbu) + 1, None)
+                                     None, None, None)
+
+    # facing parts merged along each wide edge
+    facing = pairs.first_edges().merged()
+
+    # Pass all three arguments, because with two with_length keeps one exact length.
+    runs = facing.with_length(to_dbu(run, dbu) + 1, None, False)
 
     markers = db.Region()
     for pair in pairs.each():
-        markers.insert(pair.polygon(0))
+        if any(edge.contains(pair.first.p1) and edge.contains(pair.first.p2) for edge in runs.each()):
+            markers.insert(pair.polygon(0))
     markers.merge()
     return markers
 

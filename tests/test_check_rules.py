@@ -9,14 +9,32 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cases.draw import base, facing, tie, write
+from cases.draw import LAYERS, base, facing, pads, tie, write
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "check_rules.py"
 CASES = ROOT / "tests" / "cases"
 
-METAL_RULES = ["M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f", "M4.e", "M4.f", "M5.e", "M5.f", "TM2.bR"]
-LOWER_METALS = [("Metal2", "M2"), ("Metal3", "M3"), ("Metal4", "M4"), ("Metal5", "M5")]
+# The kit's figures are written out here and not taken from the script, so
+# that a wrong figure in the script fails a test.
+#   rule       layer        width   run    space  neighbour (um)
+WIDE_RULES = (
+    ("M1.e",   "Metal1",     0.30,   1.0,  0.22,  0.2),
+    ("M1.f",   "Metal1",    10.0,   10.0,  0.60,  0.2),
+    ("M2.e",   "Metal2",     0.39,   1.0,  0.24,  0.2),
+    ("M2.f",   "Metal2",    10.0,   10.0,  0.60,  0.2),
+    ("M3.e",   "Metal3",     0.39,   1.0,  0.24,  0.2),
+    ("M3.f",   "Metal3",    10.0,   10.0,  0.60,  0.2),
+    ("M4.e",   "Metal4",     0.39,   1.0,  0.24,  0.2),
+    ("M4.f",   "Metal4",    10.0,   10.0,  0.60,  0.2),
+    ("M5.e",   "Metal5",     0.39,   1.0,  0.24,  0.2),
+    ("M5.f",   "Metal5",    10.0,   10.0,  0.60,  0.2),
+    ("TM2.bR", "TopMetal2",  5.0,   50.0,  5.00,  2.0),
+)
+METAL_RULES = [rule[0] for rule in WIDE_RULES]
+
+# past or short of a limit
+STEP = 0.005
 
 
 def run(path, *options):
@@ -50,30 +68,38 @@ def assert_only(result, figures, failing):
     assert figures["verdict"] == ("FAIL" if failing else "PASS")
 
 
+def layer_line(layer, count):
+    number, datatype = LAYERS[layer]
+    return f"{count} polygons on {number}/{datatype}"
+
+
 # ------------------------------------------------------------------------------
 # Clean layout
 # ------------------------------------------------------------------------------
 
 def every_layer_at_limit():
-    """Each wide rule drawn at its exact limit, on every layer it covers."""
+    """Each wide rule at its space limit, and every marking layer drawn once."""
     shapes = base()
-    shapes += facing("Metal1", 0.305, 0.22, 5.0, y=40.0)
-    shapes += facing("Metal1", 10.005, 0.60, 10.005, x=20.0, y=40.0)
-    for column, (layer, _) in enumerate(LOWER_METALS):
-        y = 60.0 + 20.0 * column
-        shapes += facing(layer, 0.395, 0.24, 5.0, y=y)
-        shapes += facing(layer, 10.005, 0.60, 10.005, x=20.0, y=y)
-    shapes += facing("TopMetal2", 5.005, 5.0, 50.005, neighbour_width=2.0, x=60.0, y=40.0)
+    for column, (_, layer, width, parallel, space, neighbour) in enumerate(WIDE_RULES):
+        shapes += facing(layer, width + STEP, space, parallel + STEP, neighbour_width=neighbour,
+                         x=40.0 * column, y=40.0)
+    shapes += [("Activ",       (-30.0, 0.0, -26.0, 2.0)),
+               ("nSD.block",   (-30.5, -0.5, -25.5, 2.5)),
+               ("Activ",       (-30.0, 10.0, -26.0, 12.0)),
+               ("PWell.block", (-31.0, 9.0, -25.0, 13.0)),
+               ("DigiSub",     (-40.0, 20.0, -35.0, 25.0)),
+               ("IND",         (-40.0, 30.0, -35.0, 35.0))]
     return shapes
 
 
 def test_clean_layout_passes():
     result, figures = run(case("clean", every_layer_at_limit()))
     assert_only(result, figures, {})
-    layers = {"Activ": "1/0", "pSD": "14/0", "NWell": "31/0", "Metal1": "8/0", "Metal2": "10/0",
-              "Metal3": "30/0", "Metal4": "50/0", "Metal5": "67/0", "TopMetal2": "134/0"}
-    for layer, number in layers.items():
-        assert figures[layer].endswith(f"polygons on {number}")
+    counts = {"Activ": 5, "nSD.block": 1, "Metal1": 5, "Metal2": 4, "pSD": 2, "IND": 1, "Metal3": 4,
+              "NWell": 1, "PWell.block": 1, "Metal4": 4, "DigiSub": 1, "Metal5": 4, "TopMetal2": 2}
+    assert counts.keys() == LAYERS.keys()
+    for layer, count in counts.items():
+        assert figures[layer] == layer_line(layer, count), layer
     assert float(figures["LU.b_nplus_um2"]) == pytest.approx(8.0)
     assert float(figures["LU.b_far_um2"]) == 0.0
 
@@ -90,7 +116,8 @@ def test_marker_database_is_written(tmp_path):
     report = tmp_path / "rules.lyrdb"
     shapes = base() + facing("Metal2", 0.395, 0.235, 5.0)
     result, figures = run(case("report", shapes), "--report", str(report))
-    assert result.returncode == 1
+    assert_only(result, figures, {"M2.e": 1})
+    assert figures["M2.e_at"] == "0.395,50.000 0.630,55.000"
     assert "M2.e" in report.read_text()
 
 
@@ -163,21 +190,110 @@ def test_latchup_guard_ring(name, size, failing):
     assert_only(result, figures, {"LU.b": 1} if failing else {})
 
 
+
 # ------------------------------------------------------------------------------
-# Metal1
+# Marking layers
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, geometry, failing", [
-    ("m1e_space",            dict(width=0.305, gap=0.215, run=5.0),                   1),
-    ("m1e_space_at_limit",   dict(width=0.305, gap=0.22, run=5.0),                    0),
-    ("m1e_width_at_limit",   dict(width=0.30, gap=0.18, run=5.0),                     0),
-    ("m1e_run_at_limit",     dict(width=0.305, gap=0.18, run=1.0, wide_length=5.0),   0),
-    ("m1e_run_past_limit",   dict(width=0.305, gap=0.18, run=1.005, wide_length=5.0), 1),
+def test_nsd_block_makes_no_nplus():
+    extra = [("Activ", (40.0, 0.0, 44.0, 2.0)), ("nSD.block", (39.5, -0.5, 44.5, 2.5))]
+    result, figures = run(case("lu_nsd_block", lone_tie(extra=extra)))
+    assert_only(result, figures, {})
+    assert figures["nSD.block"] == layer_line("nSD.block", 1)
+    assert float(figures["LU.b_nplus_um2"]) == 0.0
+
+
+def test_pwell_block_holds_no_nplus():
+    extra = [("Activ", (40.0, 0.0, 44.0, 2.0)), ("PWell.block", (39.0, -1.0, 45.0, 3.0))]
+    result, figures = run(case("lu_pwell_block_nplus", lone_tie(extra=extra)))
+    assert_only(result, figures, {})
+    assert figures["PWell.block"] == layer_line("PWell.block", 1)
+    assert float(figures["LU.b_nplus_um2"]) == 0.0
+
+
+def test_tie_in_pwell_block_is_no_substrate_tie():
+    extra = [("PWell.block", (-1.0, -1.0, 3.0, 3.0))]
+    result, figures = run(case("lu_pwell_block_tie", lone_tie((5.0, 0.0, 9.0, 2.0), extra=extra)))
+    assert_only(result, figures, {"LU.b": 1})
+    assert float(figures["LU.b_tie_um2"]) == 0.0
+
+
+def test_digisub_edge_parts_the_substrate():
+    """The 1 nm gap at the DigiSub edge cuts the N+ strip in two, both out of reach."""
+    extra = [("DigiSub", (25.0, -5.0, 45.0, 10.0))]
+    result, figures = run(case("lu_digisub", lone_tie((5.0, 0.0, 35.0, 2.0), extra=extra)))
+    assert_only(result, figures, {"LU.b": 2})
+    assert figures["DigiSub"] == layer_line("DigiSub", 1)
+    assert float(figures["LU.b_nplus_um2"]) == pytest.approx(59.998, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Wide-metal spacing at the limits
+# ------------------------------------------------------------------------------
+# The failing case is past all three limits at once, and each passing case
+# takes one figure back to its limit, so a threshold that is too large or too
+# small fails one of the four.
+
+@pytest.mark.parametrize("rule, layer, width, parallel, space, neighbour", WIDE_RULES, ids=METAL_RULES)
+@pytest.mark.parametrize("label", ["past", "space_at_limit", "width_at_limit", "run_at_limit"])
+def test_wide_spacing_limits(label, rule, layer, width, parallel, space, neighbour):
+    past = dict(width=width + STEP, gap=space - STEP, run=parallel + STEP)
+    geometry = {
+        "past":           past,
+        "space_at_limit": {**past, "gap": space},
+        "width_at_limit": {**past, "width": width},
+        "run_at_limit":   {**past, "run": parallel, "wide_length": parallel + 1.0},
+    }[label]
+    shapes = base() + facing(layer, neighbour_width=neighbour, **geometry)
+    result, figures = run(case(f"{rule.replace('.', '').lower()}_{label}", shapes))
+    assert_only(result, figures, {rule: 1} if label == "past" else {})
+
+
+# ------------------------------------------------------------------------------
+# Jogs and the parallel run
+# ------------------------------------------------------------------------------
+# A 0.5 um Metal1 line and a 0.2 um neighbour 0.21 um away. Pads of 0.26 um
+# come 0.03 um closer and split the facing edges into pieces shorter than 1 um.
+
+def wide_and_neighbour(wide_length, start, length):
+    return [("Metal1", (0.0, 50.0, 0.5, 50.0 + wide_length)),
+            ("Metal1", (0.71, start, 0.91, start + length))]
+
+
+def test_jogged_neighbour_keeps_its_run():
+    shapes = base() + wide_and_neighbour(5.0, 50.0, 5.0)
+    shapes += pads("Metal1", 0.81, [50.5, 51.5, 52.5, 53.5, 54.5])
+    result, figures = run(case("m1e_jogged", shapes))
+    assert_only(result, figures, {"M1.e": 1})
+    assert figures["M1.e_at"] == "0.500,50.000 0.710,55.000"
+
+
+@pytest.mark.parametrize("name, length, failing", [
+    ("m1e_jogged_run_at_limit",   1.0,   0),
+    ("m1e_jogged_run_past_limit", 1.005, 1),
 ])
-def test_metal1_wide_spacing(name, geometry, failing):
-    result, figures = run(case(name, base() + facing("Metal1", **geometry)))
+def test_jogged_neighbour_at_the_run_limit(name, length, failing):
+    shapes = base() + wide_and_neighbour(3.0, 51.0, length) + pads("Metal1", 0.81, [51.0 + length / 2])
+    result, figures = run(case(name, shapes))
     assert_only(result, figures, {"M1.e": 1} if failing else {})
 
+
+def test_neighbours_end_to_end_are_two_short_runs():
+    shapes = base() + wide_and_neighbour(3.0, 50.5, 0.8) + [("Metal1", (0.71, 51.48, 0.91, 52.28))]
+    result, figures = run(case("m1e_end_to_end", shapes))
+    assert_only(result, figures, {})
+
+
+def test_pads_on_the_wide_line_keep_its_run():
+    shapes = base() + wide_and_neighbour(5.0, 50.0, 5.0)
+    shapes += pads("Metal1", 0.4, [50.5, 51.5, 52.5, 53.5, 54.5])
+    result, figures = run(case("m1e_wide_line_pads", shapes))
+    assert_only(result, figures, {"M1.e": 1})
+
+
+# ------------------------------------------------------------------------------
+# Metal1 shapes
+# ------------------------------------------------------------------------------
 
 def test_metal1_two_wide_lines_are_one_violation():
     shapes = base() + facing("Metal1", 1.0, 0.2, 5.0, neighbour_width=1.0)
@@ -198,51 +314,23 @@ def test_metal1_in_placed_subcells():
     assert_only(result, figures, {"M1.e": 2})
 
 
-def test_metal1_very_wide_line():
-    shapes = base() + facing("Metal1", 10.005, 0.595, 10.005)
-    result, figures = run(case("m1f_space", shapes))
-    assert_only(result, figures, {"M1.f": 1})
-
-
 # ------------------------------------------------------------------------------
-# Metal2 to Metal5
+# TopMetal2 at an inductor
 # ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("layer, prefix", LOWER_METALS)
-@pytest.mark.parametrize("label, geometry, failing", [
-    ("e_space",          dict(width=0.395, gap=0.235, run=5.0),                     ".e"),
-    ("e_space_at_limit", dict(width=0.395, gap=0.24, run=5.0),                      None),
-    ("e_width_at_limit", dict(width=0.39, gap=0.21, run=5.0),                       None),
-    ("e_run_at_limit",   dict(width=0.395, gap=0.21, run=1.0, wide_length=5.0),     None),
-    ("f_space",          dict(width=10.005, gap=0.595, run=10.005),                 ".f"),
-    ("f_space_at_limit", dict(width=10.005, gap=0.60, run=10.005),                  None),
-    ("f_width_at_limit", dict(width=10.0, gap=0.595, run=10.005),                   None),
-    ("f_run_at_limit",   dict(width=10.005, gap=0.595, run=10.0, wide_length=20.0), None),
-])
-def test_lower_metal_wide_spacing(layer, prefix, label, geometry, failing):
-    result, figures = run(case(f"{prefix.lower()}{label}", base() + facing(layer, **geometry)))
-    assert_only(result, figures, {prefix + failing: 1} if failing else {})
-
-
-# ------------------------------------------------------------------------------
-# TopMetal2
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("name, geometry, failing", [
-    ("tm2_space",          dict(width=5.005, gap=4.995, run=50.005),                   1),
-    ("tm2_space_at_limit", dict(width=5.005, gap=5.0, run=50.005),                     0),
-    ("tm2_width_at_limit", dict(width=5.0, gap=4.995, run=50.005),                     0),
-    ("tm2_run_at_limit",   dict(width=5.005, gap=4.995, run=50.0, wide_length=60.0),   0),
-])
-def test_topmetal2_wide_spacing(name, geometry, failing):
-    result, figures = run(case(name, base() + facing("TopMetal2", neighbour_width=2.0, **geometry)))
-    assert_only(result, figures, {"TM2.bR": 1} if failing else {})
-
 
 def test_topmetal2_inductor_is_not_a_wide_line():
     shapes = base() + facing("TopMetal2", 5.005, 4.995, 50.005, neighbour_width=2.0)
     shapes.append(("IND", (-1.0, 45.0, 6.0, 105.0)))
     result, figures = run(case("tm2_inductor", shapes))
+    assert_only(result, figures, {})
+    assert figures["IND"] == layer_line("IND", 1)
+
+
+def test_topmetal2_cut_at_an_inductor_is_no_edge():
+    """A plate runs into the inductor, where a strip lies 4 um from the cut and 2 um from the plate's end."""
+    shapes = base() + [("TopMetal2", (0.0, 50.0, 60.0, 82.0)), ("TopMetal2", (0.0, 84.0, 60.0, 86.0)),
+                       ("IND", (-1.0, 80.0, 61.0, 90.0))]
+    result, figures = run(case("tm2_inductor_cut", shapes))
     assert_only(result, figures, {})
 
 
@@ -292,3 +380,12 @@ def test_missing_required_layer_fails(layer):
     assert figures[layer].startswith("missing")
     assert "required layers missing" in result.stderr
     assert "LU.b" not in figures
+
+
+def test_limit_off_the_database_grid_fails():
+    """Half of the 0.39 um width of Metal2 is no whole step of a 10 nm grid."""
+    shapes = base() + [("Metal2", (0.0, 50.0, 1.0, 55.0))]
+    result, figures = run(case("coarse_grid", shapes, dbu=0.01))
+    assert result.returncode == 2
+    assert "not a whole number of database units" in result.stderr
+    assert figures["verdict"] == "NOT RUN"

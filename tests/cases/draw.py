@@ -5,26 +5,29 @@
 import klayout.db as db
 
 LAYERS = {
-    "Activ":     (1, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "pSD":       (14, 0),
-    "IND":       (27, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal2": (134, 0),
+    "Activ":       (1, 0),
+    "nSD.block":   (7, 21),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "pSD":         (14, 0),
+    "IND":         (27, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "PWell.block": (46, 21),
+    "Metal4":      (50, 0),
+    "DigiSub":     (60, 0),
+    "Metal5":      (67, 0),
+    "TopMetal2":   (134, 0),
 }
 
 
-def write(path, shapes, child_shapes=(), top="rules_case", extra_top=None):
+def write(path, shapes, child_shapes=(), top="rules_case", extra_top=None, dbu=0.001):
     """Writes shapes [(layer, (x1, y1, x2, y2)), ...] in um to a GDS file.
 
     child_shapes go into a subcell that is placed twice, the second copy
     rotated by 90 degrees and moved, so the check has to flatten."""
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = dbu
     cell = layout.create_cell(top)
     for layer, box in shapes:
         cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
@@ -71,3 +74,9 @@ def facing(layer, width, gap, run, wide_length=None, neighbour_width=0.2, x=0.0,
         (layer, (x, y, x + width, y + length)),
         (layer, (x + width + gap, y, x + width + gap + neighbour_width, y + run)),
     ]
+
+
+def pads(layer, x, centres, size=0.26):
+    """Square pads centred on x, one at each y of centres."""
+    half = size / 2
+    return [(layer, (x - half, y - half, x + half, y + half)) for y in centres]
