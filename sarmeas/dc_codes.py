@@ -7,9 +7,10 @@ import sys
 
 from .ngspice_log import LogError, need, read_values, run_log
 
+BITS = 10
 POINTS = 8
+FIRST_TRIAL = 512
 IDEAL_SLOPE = 512.0  # codes per volt: 1024 codes over 2 Vpp
-IDEAL_MIDSCALE = 511.0  # mean code at 0 V with the P array holding the complement
 SLOPE_TOLERANCE = 0.10
 
 
@@ -23,6 +24,22 @@ def fit_line(inputs, codes):
         raise ValueError("the inputs are all equal, so no line can be fitted")
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, codes)) / spread
     return slope, mean_y - slope * mean_x
+
+
+def ideal_code(vin):
+    """Code of a perfect converter that follows the controller's trial rule.
+
+    The N array holds the trial code and the P array its complement, so the
+    plates differ by vin - (trial - 512) / 512 V, and a difference above zero
+    keeps the trial bit. Code c thus begins at (c - 512) / 512 V, so the
+    centres of the steps lie on 512 * vin + 511.5.
+    """
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if vin * IDEAL_SLOPE > trial - FIRST_TRIAL:
+            code = trial
+    return code
 
 
 def why_not_converting(cal_done_seen, inputs, codes):
@@ -45,9 +62,13 @@ def figures(inputs, codes):
     """fit_error_lsb, offset_error_lsb and gain_error_pct of the fitted line."""
     slope, intercept = fit_line(inputs, codes)
     residual = max(abs(code - (slope * vin + intercept)) for vin, code in zip(inputs, codes))
+
+    # The offset is taken against the same fit of the ideal staircase at these
+    # inputs (511.5 at the bench inputs), so a perfect converter reads zero.
+    _, ideal_intercept = fit_line(inputs, [ideal_code(vin) for vin in inputs])
     return {
         "fit_error_lsb": residual,
-        "offset_error_lsb": intercept - IDEAL_MIDSCALE,
+        "offset_error_lsb": intercept - ideal_intercept,
         "gain_error_pct": 100 * (slope / IDEAL_SLOPE - 1),
     }
 

@@ -10,9 +10,28 @@ from sarmeas import dc_codes
 
 INPUTS = [-0.9, -0.642857, -0.385714, -0.128571, 0.128571, 0.385714, 0.642857, 0.9]
 
+# Code 512 begins at 0 V, so the line through the step centres passes 511.5 there.
+STEP_CENTRE = 511.5
+
+
+def quantise(vin, offset=0.0, gain=1.0):
+    """Trial-and-revert search of the controller on a perfect front end.
+
+    offset in LSB moves every threshold down by that much.
+    """
+    code = 0
+    for bit in range(9, -1, -1):
+        trial = code + 2 ** bit
+
+        # N array at the trial code, P array at its complement
+        difference = 512 * gain * vin + offset - (trial - 512)
+        if difference > 0:
+            code = trial
+    return code
+
 
 def ideal_codes(offset=0.0, gain=1.0):
-    return [round(512 * gain * vin + 511 + offset) for vin in INPUTS]
+    return [quantise(vin, offset, gain) for vin in INPUTS]
 
 
 def write_log(folder, lines):
@@ -30,23 +49,52 @@ def log_lines(codes, inputs=INPUTS, cal_done=True):
 # Known answers
 # ------------------------------------------------------------------------------
 
+def test_quantiser_steps_at_zero():
+    assert quantise(-1e-9) == 511
+    assert quantise(1e-9) == 512
+    assert quantise(-1.5) == 0
+    assert quantise(1.5) == 1023
+
+
+def test_ideal_staircase_has_no_offset():
+    result = dc_codes.figures(INPUTS, ideal_codes())
+    assert result["offset_error_lsb"] == pytest.approx(0, abs=0.05)
+    assert result["gain_error_pct"] == pytest.approx(0, abs=0.05)
+    assert result["fit_error_lsb"] < 0.5
+
+
+@pytest.mark.parametrize("offset", [1.0, -1.0])
+def test_thresholds_moved_one_lsb_read_one_lsb(offset):
+    result = dc_codes.figures(INPUTS, ideal_codes(offset=offset))
+    assert result["offset_error_lsb"] == pytest.approx(offset, abs=0.05)
+
+
+def test_reference_is_the_staircase_of_the_controller():
+    levels = [step / 4096 for step in range(-4915, 4916)]
+    assert [dc_codes.ideal_code(vin) for vin in levels] == [quantise(vin) for vin in levels]
+
+
 def test_ideal_line_has_no_error():
-    codes = [512 * vin + 511 for vin in INPUTS]
+    codes = [512 * vin + STEP_CENTRE for vin in INPUTS]
     result = dc_codes.figures(INPUTS, codes)
     assert result["fit_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert result["offset_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert result["gain_error_pct"] == pytest.approx(0, abs=1e-9)
 
 
-def test_offset_and_gain_keep_their_sign():
-    codes = [512 * 1.02 * vin + 511 - 4 for vin in INPUTS]
-    result = dc_codes.figures(INPUTS, codes)
-    assert result["offset_error_lsb"] == pytest.approx(-4, abs=1e-6)
-    assert result["gain_error_pct"] == pytest.approx(2.0, abs=1e-6)
+@pytest.mark.parametrize("offset, gain", [(-4, 1.02), (4, 0.98)])
+def test_offset_and_gain_keep_their_sign(offset, gain):
+    line = dc_codes.figures(INPUTS, [512 * gain * vin + STEP_CENTRE + offset for vin in INPUTS])
+    assert line["offset_error_lsb"] == pytest.approx(offset, abs=1e-6)
+    assert line["gain_error_pct"] == pytest.approx(100 * (gain - 1), abs=1e-6)
+
+    staircase = dc_codes.figures(INPUTS, ideal_codes(offset, gain))
+    assert staircase["offset_error_lsb"] == pytest.approx(offset, abs=0.05)
+    assert staircase["gain_error_pct"] == pytest.approx(100 * (gain - 1), abs=0.1)
 
 
 def test_one_bent_code_gives_its_distance():
-    codes = [512 * vin + 511 for vin in INPUTS]
+    codes = [512 * vin + STEP_CENTRE for vin in INPUTS]
     codes[3] += 4
     residual = dc_codes.figures(INPUTS, codes)["fit_error_lsb"]
     # The fit moves towards the bent point by 1/8 of the step, plus its lever.
