@@ -3,12 +3,17 @@
 # ==============================================================================
 
 import math
+from statistics import NormalDist
 
 import numpy as np
 import pytest
 
 from sarmeas import model
 from sarmeas.model_check import code_error
+
+PERIOD = 384.6e-9  # clock of model_tb
+LSB = 1 / 512
+KT = 1.380649e-23 * (27 + 273.15)
 
 
 # ------------------------------------------------------------------------------
@@ -154,3 +159,90 @@ def test_garbled_parameter_file_stops_the_model(vvp, tmp_path):
     path.write_text(path.read_text().replace("ctop_p", "ctop_x"))
     with pytest.raises(model.ModelError):
         model.convert(vvp, path, [0.0], 1, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Known answers of the model's equations
+# ------------------------------------------------------------------------------
+
+def plates(ctop_p, ctop_n, **changes):
+    """Ideal parameters with each array scaled to its own top-plate capacitance."""
+    params = model.ideal_params()
+    for bit in range(model.BITS):
+        params[f"cp{bit}"] = ctop_p * 2 ** bit / model.CODES
+        params[f"cn{bit}"] = ctop_n * 2 ** bit / model.CODES
+    return params | {"ctop_p": ctop_p, "ctop_n": ctop_n} | changes
+
+
+def search(levels):
+    """Code of the trial-and-revert search when decision k sees levels[k] volts."""
+    code = 0
+    for level, bit in zip(levels, range(model.BITS - 1, -1, -1)):
+        trial = code + 2 ** bit
+        if level / LSB > trial - 512:
+            code = trial
+    return code
+
+
+def leaking(current, ctop_p=1e-12, ctop_n=4e-12, shape=(1.0, 1.0, 1.0)):
+    """Plates of unequal capacitance, so one current moves their difference."""
+    return plates(ctop_p, ctop_n, leak_low_v=0.05, leak_low_a=shape[0] * current,
+                  leak_mid_v=0.5, leak_mid_a=shape[1] * current,
+                  leak_high_v=0.95, leak_high_a=shape[2] * current)
+
+
+# The first comparison comes half a period after sampling ends, when the
+# difference has drifted by I * t * (1 / C_top,p - 1 / C_top,n). The MSB is
+# kept when the input and the drift add up to more than zero, so inputs of 0.9
+# and 1.1 times minus the drift fall on either side.
+@pytest.mark.parametrize("current, shape", [(50e-9, (1.0, 1.0, 1.0)),
+                                            (-50e-9, (1.0, 1.0, 1.0)),
+                                            (50e-9, (0.2, 1.0, 3.0))])
+def test_leakage_moves_the_held_plates(vvp, tmp_path, current, shape):
+    model.write_params(tmp_path / "p.txt", leaking(current, shape=shape))
+    drift = current * PERIOD / 2 * (1 / 1e-12 - 1 / 4e-12)
+    inputs = [-0.9 * drift, -1.1 * drift]
+    codes, _ = model.convert(vvp, tmp_path / "p.txt", inputs, 1, tmp_path)
+    msb = [code >= 512 for code in codes]
+    assert msb == ([True, False] if current > 0 else [False, True])
+
+
+# Decision k sees the drift of (k + 1/2) periods of a constant current.
+def test_leakage_integrates_over_the_conversion(vvp, tmp_path):
+    current = 50e-9
+    model.write_params(tmp_path / "p.txt", leaking(current))
+    rate = current * (1 / 1e-12 - 1 / 4e-12)
+    inputs = [-0.6, -0.2, -0.01, 0.013, 0.3, 0.77]
+    codes, _ = model.convert(vvp, tmp_path / "p.txt", inputs, 1, tmp_path)
+    expected = [search([vin + rate * PERIOD * (step + 0.5) for step in range(model.BITS)])
+                for vin in inputs]
+    assert codes == expected
+    assert expected == [255, 447, 511, 559, 703, 959]
+
+
+# kT/C of both plates at the end of sampling, sqrt(2 kT / C) in the
+# difference, 3 and 6 LSB here, with the quantisation noise added.
+@pytest.mark.parametrize("sigma_lsb", [3.0, 6.0])
+def test_sampled_noise_is_kt_over_c(vvp, tmp_path, sigma_lsb):
+    capacitance = 2 * KT / (sigma_lsb * LSB) ** 2
+    model.write_params(tmp_path / "p.txt", plates(capacitance, capacitance, thermal_noise=1.0))
+    codes, _ = model.convert(vvp, tmp_path / "p.txt", [0.3] * 2000, 1, tmp_path)
+    expected = math.sqrt(sigma_lsb ** 2 + 1 / 12)
+    assert np.std(codes) == pytest.approx(expected, rel=0.05)
+    assert np.mean(codes) == pytest.approx(512 * 1.3 - 0.5, abs=0.5)
+
+
+# With 1 nF plates the kT/C noise is under 3 uV. At one noise sigma above
+# the MSB threshold the comparator keeps the MSB in 84.1 % of conversions,
+# at one sigma below in 15.9 %.
+def test_comparator_noise_sets_the_wrong_decisions(vvp, tmp_path):
+    noise = 2e-3
+    model.write_params(tmp_path / "p.txt",
+                       plates(1e-9, 1e-9, thermal_noise=1.0, noise_v=noise))
+    count = 1000
+    inputs = [noise] * count + [-noise] * count
+    codes, _ = model.convert(vvp, tmp_path / "p.txt", inputs, 1, tmp_path)
+    kept = np.asarray(codes) >= 512
+    above = NormalDist().cdf(1.0)
+    assert kept[:count].mean() == pytest.approx(above, abs=0.04)
+    assert kept[count:].mean() == pytest.approx(1 - above, abs=0.04)
