@@ -20,6 +20,44 @@ Vdd   vdd   0 {vdd}
 Vss   vss   0 0
 
 * ------------------------------------------------------------------------------
+* Noise copy, frozen in evaluation
+* ------------------------------------------------------------------------------
+* clkc is held high. A noiseless loop holds the int nodes at 7/8 of the
+* supply through a 1 ohm, 1 F low-pass. The 1 ohm also grounds the nodes at
+* the analysed frequencies, so the figure is the output current noise over the
+* transconductance, which is what the integrating node sees. Large inductors
+* stopped the transient at its first step.
+* The input sources see 10 ohm, not the 1k of the transient copy. With 1k and
+* the 2 pF plates the 80 MHz pole sat inside the band and inflated the noise
+* referred to the source.
+* The comparator resets itself once it has decided, through a latch node en
+* that is bistable while clkc is high. A 1 kOhm hold puts the frozen copy on
+* the evaluating side, where the operating point alone had settled on the
+* reset side.
+* ngspice draws mismatch device by device in netlist order. The noise copy
+* comes first and the clock buffer second, as in the converter, so the noise
+* belongs to the converter's comparator at the same seed. The transient copy
+* has a draw of its own, which moves Tint by a few ps.
+Vnclk nclkc 0 {vdd}
+Vnclb nclkcb 0 0
+Vnp   np_s  0 0.5 ac 1
+Vnn   nn_s  0 0.5
+Rnp   np_s  np  10 noisy=0
+Rnn   nn_s  nn  10 noisy=0
+Cnp   np    0   2p
+Cnn   nn    0   2p
+Vhold hold  0 {0.875*vdd}
+Rlowp xnoise.intp lowp 1 noisy=0
+Clowp lowp  0   1
+Glowp 0 xnoise.intp hold lowp 1m
+Rlown xnoise.intn lown 1 noisy=0
+Clown lown  0   1
+Glown 0 xnoise.intn hold lown 1m
+Rnen  xnoise.en vdd 1k noisy=0
+Xnoise np nn nclkc nclkcb trim5 trim4 trim3 trim2 trim1 trim0 ndec vdd vss comparator
+Cndec ndec  0   10f
+
+* ------------------------------------------------------------------------------
 * Transient copy for Tint, clocked through the clock buffer
 * ------------------------------------------------------------------------------
 Vclk  clk_s 0 pulse({vdd} 0 192.3n 1n 1n 191.3n 384.6n)
@@ -43,35 +81,6 @@ Xbuf  clk cmp_en clkc clkc_b clkl vdd vss clock_buffer
 Xdut  inp inn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd vss comparator
 Cdec  dec   0   10f
 Cclkl clkl  0   150f
-
-* ------------------------------------------------------------------------------
-* Noise copy, frozen in evaluation
-* ------------------------------------------------------------------------------
-* clkc is held high. A noiseless loop holds the int nodes at 7/8 of the
-* supply through a 1 ohm, 1 F low-pass. The 1 ohm also grounds the nodes at
-* the analysed frequencies, so the figure is the output current noise over the
-* transconductance, which is what the integrating node sees. Large inductors
-* stopped the transient at its first step.
-* The input sources see 10 ohm, not the 1k of the transient copy. With 1k and
-* the 2 pF plates the 80 MHz pole sat inside the band and inflated the noise
-* referred to the source.
-Vnclk nclkc 0 {vdd}
-Vnclb nclkcb 0 0
-Vnp   np_s  0 0.5 ac 1
-Vnn   nn_s  0 0.5
-Rnp   np_s  np  10 noisy=0
-Rnn   nn_s  nn  10 noisy=0
-Cnp   np    0   2p
-Cnn   nn    0   2p
-Vhold hold  0 {0.875*vdd}
-Rlowp xnoise.intp lowp 1 noisy=0
-Clowp lowp  0   1
-Glowp 0 xnoise.intp hold lowp 1m
-Rlown xnoise.intn lown 1 noisy=0
-Clown lown  0   1
-Glown 0 xnoise.intn hold lown 1m
-Xnoise np nn nclkc nclkcb trim5 trim4 trim3 trim2 trim1 trim0 ndec vdd vss comparator
-Cndec ndec  0   10f
 
 .ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xnoise.q)={vdd} v(xnoise.qb)=0
 * KLU gives wrong .noise results in this ngspice.

@@ -72,14 +72,13 @@ tran 20p 2310n 0 0.2n
 * Decision times
 * ------------------------------------------------------------------------------
 * dec must fall in the first period and then change in every period, and
-* hold its value through each reset. The first stage must end on the same
-* side as dec, because latch kickback could flip it and leave a static
-* current. A missing, late or wrong change prints no figure.
+* hold its value through each reset. The int node on the side of dec must
+* have fallen further, because latch kickback could flip the first stage
+* against the latch. A missing, late or wrong change prints no figure.
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 let ok = 1
 let worst = 0
-let int_split = v(xdut.intp) - v(xdut.intn)
 let clock_edge = 0
 let dec_edge = 0
 meas tran clock_edge when v(clkc)=$&half rise=1
@@ -111,8 +110,10 @@ while k <= 5
   if abs(level - expect) > half/2
     let ok = 0
   end
-  meas tran split find int_split at=$&late
-  if split*(2*expect - supply) < 0.2
+  let eval_start = 384.6n*k + 192.3n
+  meas tran lowp min v(xdut.intp) from=$&eval_start to=$&late
+  meas tran lown min v(xdut.intn) from=$&eval_start to=$&late
+  if (lowp - lown)*(2*expect - supply) < 0.02*supply
     let ok = 0
   end
   if k < 5

@@ -139,6 +139,35 @@ Stacks of two minimum PMOS on every bit line let the long high lines dip as
 the int nodes fell, and the 31/32 carry step at ff_hot grew to 1.47 mV. The
 stacks now scale with the pull-down width, which gives 1.18 mV.
 
+2.9 Input pair gate current drained the held plates
+---------------------------------------------------
+
+Clocked on plates held at 1.0 V and 0 V, the comparator took 3.9 nA from the
+high plate at ff_hot and 0.55 nA at tt, and gave 0.15 nA to the low plate at
+ff_hot, about 4 LSB of droop over one conversion. The thin-oxide input pair
+tunnels 8 nA at ff_hot into a 16 x 0.4 um gate at 1.0 V while its channel
+sits at vss, and the pair evaluated for the whole low half period although a
+decision takes under 10 ns. A gate at vss tunnels out to its drain overlap,
+which the precharge holds at vdd, and to its source overlap at the floating
+tail. Both stages now reset as soon as the output latch has decided, and the
+SR latch holds dec until the next evaluation. That cut the high plate's
+current to 0.003 nA but doubled the low plate's to 0.29 nA, because the
+comparator now spends nearly the whole period in reset. The pair is now
+8 x 0.8 um, the same gate area with half the overlap, which gives 0.14 nA.
+The narrower pair raised the trim step at ff_hot from 1.29 to 1.78 mV, so
+each int node carries a fixed 1 x 1 um MOS load and the trim units are
+0.26 um long instead of 0.36 um, which gives 1.26 mV (comparator input
+current record).
+
+2.10 A latch node with two stable states in the noise bench
+------------------------------------------------------------
+
+The reset latch node en is bistable while clkc is high. The operating point
+of comparator_noise's frozen copy settled with en low, which held the stages
+in reset, and the .noise estimate described a comparator that was not
+evaluating. A .nodeset did not hold once ngspice went to gmin stepping. The
+bench now ties en to vdd through 1 kOhm, without noise.
+
 3. Controller
 =============
 
@@ -227,21 +256,20 @@ which a diverged Newton iterate had taken to zero. Every bench source now
 divides by the supply parameter instead, and the same deck runs without the
 error.
 
-4.6 The droop bench leaves out the comparator's gate current
-------------------------------------------------------------
+4.6 The droop bench left out the comparator's gate current
+-----------------------------------------------------------
 
-hold_droop loads each plate with 5 fF in place of the comparator, so it
-judges the switches alone. The model's dac_step run, which clocks the
-extracted comparator on the held plates, found the input pair's gate current
-while it decides: 0.37 nA at tt and 2.7 nA at ff_hot from a plate at 0.93 V,
-0.37 nA at ff_hot near 0.49 V. Held at 0.93 V for a whole conversion that
-current would move a plate by about 2.6 LSB at ff_hot, but in a conversion the
-plate leaves the extreme after the first comparison. The model carries the
-current at three plate levels, and at ff_hot (sample 8 of make sndr) it moves
-the codes of 801 inputs across the range by one code at most, about 0.44 LSB
-on average beyond 60 % of full scale, as a compression of the gain. The
-hold_droop row stays a figure of the switches, and the whole-circuit runs
-(dc_codes) and the model carry the comparator's share.
+hold_droop loaded each plate with 5 fF in place of the comparator, so it
+judged the switches alone and read 0.30 LSB at ff_hot, while the comparator's
+gate current (design failures 2.9) drained the held high plate by about 4 LSB.
+The bench now loads the plates with the comparator and its clock buffer,
+clocked as in a conversion with trim code 32 from the opening of the switch.
+The voltage droop is taken over ten whole periods between two instants at the
+end of a reset half, so the comparator's kickback cancels, and the charge
+into the plates from the switch and into the comparator is integrated by the
+simulator and printed apart. The comparator stays in reset through the first
+sample and hold, which only set up the reversal, and the run takes about
+2 minutes a corner against 15 s before.
 
 4.7 CI over 40 minutes with the model's benches
 ------------------------------------------------
@@ -260,6 +288,28 @@ of 20 samples at tt by 7 uV at most and cut each run by a sixth when run
 alone. In the whole run at 0440942, with both 5 ns steps and one lane again,
 the runs were not faster under full load, but the run ended at 39 min 55 s,
 with model_check started half a minute earlier. The margin stays small.
+
+4.8 Block runs drew another comparator than the converter's
+-------------------------------------------------------------
+
+ngspice draws mismatch device by device in netlist order. The converter
+placed the switch and the arrays ahead of the comparator, while cal_offset,
+model_trip and trim_hold placed the comparator first, and comparator_noise
+placed its noise copy third. The model's trip points and noise therefore
+belonged to no converter sample, and cal_offset's trim codes differed from
+the converter's at the same seed (35 and 29 against 34 and 34 on the first
+two samples at tt). The converter and every block run now place the
+comparator and its clock buffer first, model_caps with an idle pair, and
+comparator_noise its noise copy first.
+
+4.9 A perfect converter read 0.5 LSB of offset
+----------------------------------------------
+
+dc_codes took the offset against an intercept of 511 codes, while a perfect
+converter with the controller's trial rule fits an intercept of 511.5 at the
+eight bench inputs. The reference is now the fit of the ideal staircase at
+the run's own inputs, and every offset figure of earlier runs reads 0.5 LSB
+lower with it.
 
 5. Layout
 =========
@@ -331,6 +381,17 @@ flagged two Via2 cuts that touched and merged into one shape larger than the
 fixed cut size, pSD.j a tie's pSD within 0.30 um of an NMOS gate, and Cnt.g1
 pSD within 0.09 um of a contact on N+ active. The cuts and ties were moved
 apart, and the DRC run of the final drawing is clean.
+
+5.9 The own rule check split a run at jogs
+------------------------------------------
+
+The own wide-metal check measured the parallel run per edge segment, so a
+0.2 um Metal1 line 0.21 um from a 0.5 um line over 5 um, with five 0.26 um
+pads on the neighbour, passed with no M1.e violation. The facing parts of
+each wide edge are now merged along it before the run is measured. The tests
+draw every rule of every metal family just past and just inside each of its
+thresholds, and check every layer that the script reads, so a doubled or
+halved figure or a wrong layer number fails a test.
 
 6. Real-number model
 ====================

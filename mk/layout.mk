@@ -8,7 +8,7 @@ LAYOUT_DIR       := build/layout
 COMPARATOR_GDS   := $(LAYOUT_DIR)/comparator.gds
 COMPARATOR_CHECK := signoff/comparator.toml
 
-.PHONY: layout extract layout-image
+.PHONY: layout extract layout-record layout-image
 
 layout: $(COMPARATOR_GDS)
 
@@ -20,6 +20,10 @@ $(COMPARATOR_GDS): scripts/draw_comparator.py mk/layout.mk
 extract: layout
 	$(SIGNOFF) run $(COMPARATOR_CHECK) --only drc,lvs,pex -j 3
 	$(SIGNOFF) extract $(COMPARATOR_CHECK) comparator
+
+# Centroids of the matched devices and capacitance of the mirrored nets
+layout-record: extract
+	$(PYTHON) scripts/layout_record.py $(COMPARATOR_GDS) build/extracted/comparator.spice
 
 # Picture for the README, redrawn by hand after a layout change
 layout-image: layout

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 BITS = 6
-UNIT = "w=0.15u l=0.36u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u"
+UNIT = "w=0.15u l=0.26u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u"
 
 # driver NMOS width per bit in um
 DRIVER_WIDTH = [0.15, 0.15, 0.15, 0.3, 0.6, 1.2]
@@ -83,7 +83,7 @@ def units(side, node, suffix):
 def netlist():
     lines = [HEADER + RULE, *drivers()[1:], ""]
     lines += [RULE, "* Units on intp", RULE,
-              "* unit 0.15 x 0.36 um: about 0.75 fF on and 0.23 fF off, sets the trim step"]
+              "* unit 0.15 x 0.26 um: about 0.56 fF on and 0.22 fF off, sets the trim step"]
     lines += units("P", "intp", "_n") + [""]
     lines += [RULE, "* Units on intn", RULE]
     lines += units("N", "intn", "") + ["", ".ends offset_trim", ""]

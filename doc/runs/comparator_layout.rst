@@ -1,5 +1,5 @@
 .. =============================================================================
-.. comparator_layout.rst  drawn comparator core, its wiring and its figures
+.. comparator_layout.rst  drawn comparator core, its matching and its figures
 .. =============================================================================
 
 =====================================
@@ -13,15 +13,42 @@ scripts/draw_comparator.py draws the comparator with its trim array from the
 kit's PCells (nmos, pmos, ptap1, ntap1) into build/layout/comparator.gds
 (`make layout`). The intp half is drawn once as a cell and placed twice, the
 second copy mirrored about the vertical axis, so intp and intn, the two trim
-arrays and every bit line pair are mirror images. The tail switch, the latch
-tail and the dec driver sit on the axis.
+arrays and every bit line pair are mirror images. The cell is 35.8 x 40.8 um
+(1460 um2).
 
-The input pair is one row of 4 + 4 fingers of 4 um in ABBA order with a dummy
-finger at each end, and the cross-coupled pair is a cross quad with dummies
-at its ends. Each row of trim units is one multi-finger device with shared
-diffusion, and the extraction gives one device for each finger. Substrate
-ties lie in four vss rails, and each PMOS group has its own NWell with a
-1 um ntap1. The cell is 35.4 x 48.1 um (1702 um2).
+From the top down, the cell holds the input pair, the cross-coupled pair
+between the n1 and p1 channel and the int channel with a trim array on each
+side, the int row (M13, M14, the fixed loads, the tail switch and the
+precharge devices), the second stage with the reset logic, the output latch
+and the bit line drivers.
+
+The input pair is one row of 16 fingers of 1 um in two-finger groups
+ABBABAAB, with a dummy finger at each end in shared diffusion, tied to tail.
+This order is common-centroid and is its own mirror image with M1 and M2
+exchanged. The cross-coupled pair is one row of four islands in ABBA order,
+M21 outside and M22 inside. Each finger stands between two dummy fingers in
+shared diffusion, so every finger sees the same diffusion on both sides and
+the row ends in dummies. The two devices share no net, so their fingers
+cannot share a diffusion with each other.
+
+Every connection of intp, intn, inp and inn carries at least two cuts at
+every level. Every gate pad on these nets and the poly bar of each trim array
+carry two contacts, and every stub carries two Via1 and two Via2, except the
+drains of M4 and M5, which carry one Via1 a finger. A finger of 0.5 um has
+room for one contact on its drain, so M21 and M22 reach each int node through
+one contact in each of their two fingers, and the precharge devices M4 and M5
+are drawn as two fingers of 0.25 um for the same reason. Every supply stack
+has two cuts at every level.
+
+Each bit line driver drives the array on the far side of the axis, so bitk
+and bitk_n both cross it, on Metal4 tracks nested so that the neighbours of
+every track are mirror images of its partner's. bitk carries an open tap as
+long as the tap of bitk_n to the gate of the second driver stage.
+
+The reset logic is drawn like a row of standard cells beside the second
+stage. Each P device stands on the vdd rail of the second stage, its N
+partner hangs 1.8 um above it from a rail of its own, and the shared gate
+runs straight across the gap.
 
 The pins are given in the following table.
 
@@ -31,82 +58,237 @@ The pins are given in the following table.
    * - Pins
      - Edge
      - Layer
-   * - inp, inn, clkc
-     - top
+   * - inp, inn
+     - top, 3.8 um apart about the axis
      - Metal4
-   * - clkc_b
-     - top
-     - Metal5
+   * - clkc, clkc_b
+     - right
+     - Metal3
    * - trim5 to trim0, dec
      - bottom
      - Metal2
    * - vdd, vss
-     - rails across the driver band, labelled at the left edge
+     - rails across the driver band, labelled at their left end
      - Metal1
 
 2. Checks
 =========
 
-`signoff run signoff/comparator.toml` at commit 24cf288 gave zero DRC errors,
-an LVS match, and its decision time row met at every corner, with the
-planted layout fault caught by LVS. `make rules` found no LU.b and no
-wide-metal violation.
+`signoff run signoff/comparator.toml -j 2` on this drawing gave zero DRC
+errors, an LVS match of 209 devices and 13 ports, 225.6 fF of extracted
+wiring and the decision time row met at every corner. Both planted layout
+faults were caught. The row table that puts a trim row on the wrong bit line
+fails LVS, and the tie strip left out under the vss rail of the int row
+makes `make rules` report N+ areas of the left trim array farther than 20 um
+from any substrate tie, while LVS still matches.
 
-3. Wiring
-=========
+`make rules` found no LU.b and no wide-metal violation on the clean drawing,
+with 60.5 um2 of N+ area and 61.6 um2 of substrate tie.
 
-The extracted wiring capacitance of the main nets is given in the following
-table, as totals with coupling from build/extracted/comparator.spice, beside
-the wire loads that the schematic carried before the drawing and the first
-drawn version. The first version was spread out and read 296 fJ at tt and
-481.7 fJ at ff_hot.
+3. Matching
+===========
+
+The centroid of each group of matched devices is given in the following
+table, printed by `make layout-record` (`python3 scripts/layout_record.py
+build/layout/comparator.gds build/extracted/comparator.spice`). The devices
+are found in the drawn shapes, one a finger, and named by their nets after a
+match against the extracted netlist. The number of fingers is given in
+parentheses. The offset of a common-centroid pair is the distance between
+its two centroids, and that of a mirrored pair the distance between one
+centroid and the mirror image of the other.
 
 .. list-table::
    :header-rows: 1
 
-   * - Net
-     - Schematic estimate (fF)
-     - First drawing (fF)
-     - Drawn core (fF)
+   * - Group
+     - Arrangement
+     - First
+     - Centroid (um)
+     - Second
+     - Centroid (um)
+     - Offset (nm)
+   * - input pair
+     - common centroid
+     - M1 (8)
+     - 0.000, 37.650
+     - M2 (8)
+     - 0.000, 37.650
+     - 0
+   * - cross pair
+     - common centroid
+     - M21 (2)
+     - 0.000, 33.950
+     - M22 (2)
+     - 0.000, 33.950
+     - 0
+   * - precharge int
+     - mirrored
+     - M4 (2)
+     - -9.050, 29.800
+     - M5 (2)
+     - 9.050, 29.800
+     - 0
+   * - precharge n1
+     - mirrored
+     - M7 (1)
+     - -7.415, 29.800
+     - M6 (1)
+     - 7.415, 29.800
+     - 0
+   * - latch PMOS
+     - mirrored
+     - M10 (1)
+     - -3.595, 21.600
+     - M9 (1)
+     - 3.595, 21.600
+     - 0
+   * - latch NMOS
+     - mirrored
+     - M12 (1)
+     - -3.595, 27.250
+     - M11 (1)
+     - 3.595, 27.250
+     - 0
+   * - latch inputs
+     - mirrored
+     - M14 (2)
+     - -2.760, 29.600
+     - M13 (2)
+     - 2.760, 29.600
+     - 0
+   * - fixed loads
+     - mirrored
+     - CF1 (1)
+     - -5.160, 29.850
+     - CF2 (1)
+     - 5.160, 29.850
+     - 0
+   * - trim bit 0
+     - mirrored
+     - CP0 (1)
+     - -8.700, 32.605
+     - CN0 (1)
+     - 8.700, 32.605
+     - 0
+   * - trim bit 1
+     - mirrored
+     - CP1 (2)
+     - -10.450, 32.605
+     - CN1 (2)
+     - 10.450, 32.605
+     - 0
+   * - trim bit 2
+     - mirrored
+     - CP2 (4)
+     - -13.250, 32.605
+     - CN2 (4)
+     - 13.250, 32.605
+     - 0
+   * - trim bit 3
+     - mirrored
+     - CP3 (8)
+     - -11.850, 33.125
+     - CN3 (8)
+     - 11.850, 33.125
+     - 0
+   * - trim bit 4
+     - mirrored
+     - CP4 (16)
+     - -11.850, 33.905
+     - CN4 (16)
+     - 11.850, 33.905
+     - 0
+   * - trim bit 5
+     - mirrored
+     - CP5 (32)
+     - -11.850, 35.465
+     - CN5 (32)
+     - 11.850, 35.465
+     - 0
+
+4. Wiring
+=========
+
+The extracted wiring capacitance of each mirrored pair of nets is given in
+the following table, printed by the same command. The figures are totals
+from build/extracted/comparator.spice (`signoff extract
+signoff/comparator.toml comparator`), with every coupling capacitance counted
+on both of its nets, and the difference is taken against the mean of the
+pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - First (fF)
+     - Second (fF)
+     - Difference (%)
+   * - inp, inn
+     - 5.49
+     - 5.64
+     - -2.7
    * - intp, intn
-     - 2, 2
-     - 16.55, 16.48
-     - 9.80, 9.72
+     - 9.65
+     - 9.76
+     - -1.2
    * - n1, p1
-     - 0.5, 0.5
-     - 10.81, 10.80
-     - 6.14, 6.10
-   * - tail
-     - 1
-     - 8.63
-     - 7.24
+     - 7.29
+     - 7.02
+     - +3.8
    * - outp, outn
-     - 1, 1
-     - 9.42, 7.76
-     - 5.14, 4.96
-   * - q, qb
-     - 0.5, 0.5
-     - 7.99, 11.21
-     - 2.38, 3.17
-   * - inp, inn gate nets
-     - none
-     - 6.17, 5.63
-     - 2.89, 2.56
+     - 6.82
+     - 6.81
+     - +0.2
+   * - set_n, rst_n
+     - 1.55
+     - 1.45
+     - +6.7
+   * - xtrim_bit0, xtrim_bit0_n
+     - 15.07
+     - 15.40
+     - -2.2
+   * - xtrim_bit1, xtrim_bit1_n
+     - 21.44
+     - 21.82
+     - -1.7
+   * - xtrim_bit2, xtrim_bit2_n
+     - 17.64
+     - 17.50
+     - +0.8
+   * - xtrim_bit3, xtrim_bit3_n
+     - 23.29
+     - 23.71
+     - -1.8
+   * - xtrim_bit4, xtrim_bit4_n
+     - 25.36
+     - 25.91
+     - -2.1
+   * - xtrim_bit5, xtrim_bit5_n
+     - 22.42
+     - 22.55
+     - -0.6
 
-The intp and intn wiring differs by 0.08 fF and n1 and p1 by 0.04 fF. About
-5.3 fF of each int node is the trim array's gate poly over the substrate,
-which 63 units a side need. Removing wiring capacitance in scratch copies of
-the energy deck put the remaining wiring at about 57 fJ at tt, of which the
-int nodes take 21 fJ, the clocks 15 fJ, the latch nets 10 fJ, outp and outn
-9 fJ and n1 and p1 8 fJ.
+Most of what remains between bitk and bitk_n is the gate poly of the second
+driver stage, which lies over the driver well and belongs to bitk_n alone
+(about 0.4 fF for bit 4). inp and inn, and n1 and p1, differ because their
+tracks lie at different heights, next to different neighbours.
 
-4. Figures of the drawn core
+The wiring costs 126 fJ a comparison at ff_hot, found by removing the
+extracted wiring capacitance from scratch copies of the energy deck of the
+run in section 5. Of this, the reset logic nets (en, en_b, enf, kn, clki,
+clki_n) take 50 fJ, outp and outn 33 fJ, the int nodes 31 fJ, the clocks
+15 fJ and the output latch 15 fJ. Removing the wiring of n1 and p1 alone
+raises the energy by 6 fJ.
+
+5. Figures of the drawn core
 ============================
 
-The figures below come from `signoff sim signoff/sar.toml decision_time
-comparator_energy comparator_noise --corner tt,ss_cold,ff_hot` at commit
-24cf288, with the extracted comparator and the schematic clock buffer. The
-whole sign-off run's figures are in the README.
+The drawn figures below come from `signoff sim signoff/sar.toml
+decision_time comparator_energy --corner tt,ss_cold,ff_hot -j 2 --out
+build/layout_figures` on this drawing, with the extracted comparator and the
+schematic clock buffer. The schematic figures come from the same command on a
+copy of sar.toml without the comparator's layout key (`--out
+build/schematic_figures`).
 
 .. list-table::
    :header-rows: 1
@@ -116,24 +298,26 @@ whole sign-off run's figures are in the README.
      - ss_cold
      - ff_hot
      - Limit
-   * - decision_ns
+   * - decision_ns, schematic
      - 5.58
-     - 6.59
-     - 6.22
+     - 5.72
+     - 6.89
+     -
+   * - decision_ns, drawn
+     - 7.73
+     - 8.98
+     - 8.65
      - 20
-   * - energy_fj
-     - 242.1
-     - 174.6
-     - 403.0
+   * - energy_fj, schematic
+     - 213.9
+     - 151.0
+     - 381.7
+     -
+   * - energy_fj, drawn
+     - 287.3
+     - 210.9
+     - 480.0
      - 500 (250 at tt, stretch)
-   * - input_noise_mv (estimate from .noise)
-     - 0.133
-     - 0.103
-     - 0.175
-     - 0.6
 
-The noise rises slightly against the schematic, because the lighter int
-nodes integrate for a shorter time. A scratch trip-point bench with the trim
-code forced by sources on the extracted netlist, without mismatch, read the
-trip point at code 32 as -0.19 mV at tt, -0.06 mV at ss_cold and -0.39 mV at
-ff_hot, and the steps around the 31/32 carry at ff_hot as 1.11 mV and 1.17 mV.
+The drawn core meets the energy limit at ff_hot by 20 fJ and misses the
+stretch goal at tt by 37 fJ.
