@@ -6,10 +6,10 @@ model_caps: capacitance of every binary group of both arrays
 * of both arrays rise together, bit 9 first, one group every tgroup, and the
 * charge that each array's top port takes is integrated over the group's
 * window and divided by the swing of the group's bottom plate.
-* The sampling switch is placed ahead of the arrays, open, as in the
-* converter. ngspice draws the mismatch of each instance in netlist order, so
-* this order gives the arrays the draw that they have in the converter and in
-* model_dac_step at the same seed.
+* An idle comparator and clock buffer and the open sampling switch are placed
+* ahead of the arrays, as in the converter. ngspice draws the mismatch of each
+* instance in netlist order, so this order gives the arrays the draw that they
+* have in the converter and in model_dac_step at the same seed.
 
 .param vcm=0.5
 .param tgroup=100n tedge=1n
@@ -77,11 +77,13 @@ rdn1 bit1 dn1 {rlogic}
 rdn0 bit0 dn0 {rlogic}
 
 * ------------------------------------------------------------------------------
-* Switch and arrays
+* Comparator, switch and arrays
 * ------------------------------------------------------------------------------
 * The 0 V sources sense the current into each array's top port alone, so the
 * switch's leakage into the held plates stays out of the charge.
 
+xcomp 0 0 0 vdd 0 0 0 0 0 0 dec vdd 0 comparator
+xclock 0 0 clkc clkc_b clkl vdd 0 clock_buffer
 xswitch vinp vinn topp topn smp cal topreset vdd 0 sample_switch
 vsensep arrayp topp 0
 vsensen arrayn topn 0
@@ -110,6 +112,10 @@ rchargen chargen 0 1e12
 + v(xdac.pb4) v(xdac.pb3) v(xdac.pb2) v(xdac.pb1) v(xdac.pb0)
 + v(xdac.nb9) v(xdac.nb8) v(xdac.nb7) v(xdac.nb6) v(xdac.nb5)
 + v(xdac.nb4) v(xdac.nb3) v(xdac.nb2) v(xdac.nb1) v(xdac.nb0)
+
+* The idle comparator's output latch starts set, because an operating point
+* can leave it midway.
+.ic v(xcomp.q)={vdd} v(xcomp.qb)=0
 
 .tran 0.1n {11*tgroup} 0 2n
 

@@ -88,15 +88,15 @@ rtrim0  0 trim0 10k
 * The 0 V sources sense the current from the switch into each plate and from
 * each plate into the comparator.
 
+xcomp cmpp cmpn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd 0 comparator
+xclock clk cmp_en clkc clkc_b clkl vdd 0 clock_buffer
+vcomparep topp cmpp 0
+vcomparen topn cmpn 0
 xswitch vinp vinn swp swn smp cal topreset vdd 0 sample_switch
 vswitchp swp topp 0
 vswitchn swn topn 0
 xdac topp topn dp9 dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh
 + dn9 dlow dlow dlow dlow dlow dlow dlow dlow dlow vref vdd 0 cdac
-vcomparep topp cmpp 0
-vcomparen topn cmpn 0
-xcomp cmpp cmpn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd 0 comparator
-xclock clk cmp_en clkc clkc_b clkl vdd 0 clock_buffer
 
 * wire loads as in the converter
 xwire_topp  topp   0 cparasitic c=5f

@@ -11,6 +11,18 @@
 + vdd vss
 
 * ------------------------------------------------------------------------------
+* Comparator and its clock
+* ------------------------------------------------------------------------------
+* ngspice draws mismatch device by device in netlist order. The comparator and
+* its clock buffer come first, as in every comparator bench, so a converter
+* run and a comparator bench at the same seed share the comparator's draw.
+
+xcomp topp topn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd vss
++ comparator
+
+xclock clk cmp_en clkc clkc_b clkl vdd vss clock_buffer
+
+* ------------------------------------------------------------------------------
 * Sampling switches and capacitor arrays
 * ------------------------------------------------------------------------------
 
@@ -18,15 +30,6 @@ xswitch vinp vinn topp topn smp cal topreset vdd vss sample_switch
 
 xdac topp topn dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vdd vss cdac
-
-* ------------------------------------------------------------------------------
-* Comparator and its clock
-* ------------------------------------------------------------------------------
-
-xcomp topp topn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd vss
-+ comparator
-
-xclock clk cmp_en clkc clkc_b clkl vdd vss clock_buffer
 
 * ------------------------------------------------------------------------------
 * Controller
