@@ -14,11 +14,16 @@ from .power import ROOT, RunError, command_environment, deck_text
 
 POINTS = dc_codes.POINTS
 
+# The deck brings the block files for the configurations that list one block.
+# Here the sign-off netlist holds every block, extracted where drawn.
+BLOCK_FILES = [ROOT / "circuits" / f"{name}.sp"
+               for name in ("sample_switch", "cdac", "comparator", "offset_trim", "clock_buffer")]
+
 
 def transistor_codes(folder, header, netlist):
     """Inputs, codes and trim code of the dc_codes deck run on transistors."""
     deck = folder / "dc_codes.sp"
-    deck.write_text(deck_text(ROOT / "benches" / "dc_codes.sp", [header, netlist]))
+    deck.write_text(deck_text(ROOT / "benches" / "dc_codes.sp", [header, netlist], BLOCK_FILES))
     with open(folder / "dc_codes.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT).returncode

@@ -20,23 +20,27 @@ class RunError(Exception):
     """A simulation of the power bench failed or printed no figure."""
 
 
-def inline(path, root=ROOT, seen=()):
+def inline(path, root=ROOT, seen=(), drop=()):
     """Text of a deck with the project's relative includes read in and $ROOT replaced.
 
     Files of the project, the built controller's model card among them, are
-    read in. An include outside the project (the kit's files) stays a line.
+    read in, except those in drop. An include outside the project (the kit's
+    files) stays a line.
     """
     path = Path(path)
     if path in seen:
         return ""
+    dropped = {Path(name).resolve() for name in drop}
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line)
         if match:
             target = os.path.expandvars(match[1].replace("$ROOT", str(root)))
             target = path.parent / target
+            if target.resolve() in dropped:
+                continue
             if Path(root).resolve() in target.resolve().parents:
-                lines.append(inline(target, root, (*seen, path)))
+                lines.append(inline(target, root, (*seen, path), drop))
             else:
                 lines.append(f".include {target}")
         elif line.strip().lower() != ".end":
@@ -59,9 +63,9 @@ def command_environment(bench, *names):
     return folder, header, netlist
 
 
-def deck_text(bench, includes):
-    """A runnable deck: title, the given includes, then the bench body."""
-    body = inline(bench).split("\n", 1)[1]
+def deck_text(bench, includes, drop=()):
+    """A runnable deck: title, the given includes, then the bench body without the files in drop."""
+    body = inline(bench, drop=drop).split("\n", 1)[1]
     head = [f"* {Path(bench).stem}"] + [f".include {os.path.expandvars(str(name))}" for name in includes]
     return "\n".join(head) + "\n" + body + "\n.end\n"
 

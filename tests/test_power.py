@@ -62,6 +62,18 @@ def test_inline_reads_includes_and_root(tmp_path, monkeypatch):
     assert ".end" not in text.split("\n")
 
 
+def test_inline_drops_listed_files_only(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "block.sp").write_text(".subckt block a b\nrblock a b 1k\n.ends block\n")
+    (tmp_path / "sub" / "other.sp").write_text("rother a b 2k\n")
+    (tmp_path / "top.sp").write_text("title\n.include sub/block.sp\n.include sub/other.sp\n.end\n")
+    text = power.inline(tmp_path / "top.sp", root=tmp_path, drop=[tmp_path / "sub" / "block.sp"])
+    assert "rblock" not in text and "block.sp" not in text
+    assert "rother a b 2k" in text
+    whole = power.inline(tmp_path / "top.sp", root=tmp_path)
+    assert "rblock a b 1k" in whole
+
+
 def test_main_fails_without_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
