@@ -18,10 +18,10 @@ cal_offset: comparator trip point before and after start-up calibration
 .param vos=0
 .param step_start=12m step_floor=20u step_periods=2
 .param trim_step_start=2.5m trim_step_periods=2
-.param release=21
-.param restart=43
-.param stop=61
-.param average=8
+.param release=17
+.param restart=39
+.param stop=53
+.param average=4
 
 * ------------------------------------------------------------------------------
 * Supply, clock and reset
