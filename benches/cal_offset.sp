@@ -104,9 +104,11 @@ btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* Each trip point is the mean of its loop over the last 8 periods, when the
+* Each trip point is the mean of its loop over the last 4 periods, when the
 * step has reached the floor. At the floor the loop steps up and down between
-* two levels, so an even count gives their midpoint.
+* two levels, so an even count gives their midpoint. Four periods gave the
+* residuals of eight within 2 uV on two samples and both planted offsets at
+* tt, in a sixth less time.
 
 .meas tran cal_done_s when v(done_level)=0.5 rise=1 td={(release+1)*period}
 .meas tran trim_code find v(trim_code) at={(stop-1)*period}
