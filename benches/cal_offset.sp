@@ -88,8 +88,9 @@ xctrl clkl rst_n dec smp cal topreset cmp_en
 btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3)>v(vdd)/2)*8
 + + (v(trim2)>v(vdd)/2)*4 + (v(trim1)>v(vdd)/2)*2 + (v(trim0)>v(vdd)/2)
 
-* The output latch starts set, because an operating point can leave it midway.
-.ic v(xcomp.q)={vdd} v(xcomp.qb)=0
+* The output latch starts set and the reset latch precharged, because an
+* operating point can leave either midway.
+.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(xcomp.en)={vdd} v(xcomp.en_b)=0
 
 * The charge tolerance is cut from ngspice's 1e-14 C to 1e-15 C, below the
 * charge that the comparator's latch nodes swing. With the default the step

@@ -82,7 +82,7 @@ Xdut  inp inn clkc clkc_b trim5 trim4 trim3 trim2 trim1 trim0 dec vdd vss compar
 Cdec  dec   0   10f
 Cclkl clkl  0   150f
 
-.ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xnoise.q)={vdd} v(xnoise.qb)=0
+.ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xdut.en)={vdd} v(xdut.en_b)=0 v(xnoise.q)={vdd} v(xnoise.qb)=0
 * KLU gives wrong .noise results in this ngspice.
 .options sparse
 

@@ -72,8 +72,9 @@ bvalid valid_level 0 v = v(valid)/{vdd}
 bdone done_level 0 v = v(cal_done)/{vdd}
 bdiff vin_diff 0 v = v(vinp) - v(vinn)
 
-* The output latch starts set, because an operating point can leave it midway.
-.ic v(xadc.xcomp.q)={vdd} v(xadc.xcomp.qb)=0
+* The output latch starts set and the reset latch precharged, because an
+* operating point can leave either midway.
+.ic v(xadc.xcomp.q)={vdd} v(xadc.xcomp.qb)=0 v(xadc.xcomp.en)={vdd} v(xadc.xcomp.en_b)=0
 
 * The edges and decisions set the time steps. A 2 ns maximum step gave the
 * same codes and trim code at every corner as this 5 ns one, in about a

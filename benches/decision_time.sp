@@ -61,7 +61,7 @@ Cdec  dec   0   10f
 Cclkl clkl  0   150f
 
 * SR latch starts at dec = 1, so the first, large decision is a fall.
-.ic v(xdut.q)={vdd} v(xdut.qb)=0
+.ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xdut.en)={vdd} v(xdut.en_b)=0
 
 .control
 set num_threads=1

@@ -122,8 +122,9 @@ Rchn  chargen 0 1e15
 Rgp   gatep 0 1e15
 Rgn   gaten 0 1e15
 
-* The output latch starts set, and the integrators at zero.
-.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(chargep)=0 v(chargen)=0 v(gatep)=0 v(gaten)=0
+* The output latch starts set, the reset latch precharged and the
+* integrators at zero.
+.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(xcomp.en)={vdd} v(xcomp.en_b)=0 v(chargep)=0 v(chargen)=0 v(gatep)=0 v(gaten)=0
 
 * ------------------------------------------------------------------------------
 * Run
@@ -136,6 +137,11 @@ Rgn   gaten 0 1e15
 + v(xsw.xp.cbt) v(xsw.xp.cbb) v(xsw.xp.pg) v(xsw.xp.pg2) v(xsw.xp.gx) v(xsw.xp.gsx)
 + v(xsw.xn.g) v(xsw.xn.gs) v(xsw.xn.wp) v(xsw.xn.s1) v(xsw.xn.s2)
 + v(xsw.xn.cbt) v(xsw.xn.cbb) v(xsw.xn.pg) v(xsw.xn.pg2) v(xsw.xn.gx) v(xsw.xn.gsx)
+
+* The charge tolerance follows cal_offset, where ngspice's default let a
+* latch at its trip point flip within one long step. With the default this
+* deck stopped with 'timestep too small' at ss_cold as the comparator decided.
+.options chgtol=1e-15
 
 .tran 0.1n {tend} 0 2n
 

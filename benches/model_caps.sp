@@ -113,9 +113,9 @@ rchargen chargen 0 1e12
 + v(xdac.nb9) v(xdac.nb8) v(xdac.nb7) v(xdac.nb6) v(xdac.nb5)
 + v(xdac.nb4) v(xdac.nb3) v(xdac.nb2) v(xdac.nb1) v(xdac.nb0)
 
-* The idle comparator's output latch starts set, because an operating point
-* can leave it midway.
-.ic v(xcomp.q)={vdd} v(xcomp.qb)=0
+* The idle comparator's latches start set and precharged, because an
+* operating point can leave them midway.
+.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(xcomp.en)={vdd} v(xcomp.en_b)=0
 
 .tran 0.1n {11*tgroup} 0 2n
 

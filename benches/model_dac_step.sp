@@ -122,7 +122,7 @@ cchargen chargen 0 1p
 rchargep chargep 0 1e12
 rchargen chargen 0 1e12
 
-.ic v(xcomp.q)={vdd} v(xcomp.qb)=0
+.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(xcomp.en)={vdd} v(xcomp.en_b)=0
 
 .save v(topp) v(topn) v(chargep) v(chargen) v(xdac.pb9) v(xdac.nb9)
 

@@ -117,10 +117,11 @@ xload_clkl  clkl   0 cparasitic c=150f
 btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3)>v(vdd)/2)*8
 + + (v(trim2)>v(vdd)/2)*4 + (v(trim1)>v(vdd)/2)*2 + (v(trim0)>v(vdd)/2)
 
-* The output latch starts set, because an operating point can leave it midway.
+* The output latch starts set and the reset latch precharged, because an
+* operating point can leave either midway.
 * The search nodes start at zero, because the operating point left them at
 * 1 kV after gmin stepping.
-.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(trip32)=0 v(trip0)=0 v(trip63)=0
+.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(xcomp.en)={vdd} v(xcomp.en_b)=0 v(trip32)=0 v(trip0)=0 v(trip63)=0
 
 * The charge tolerance follows cal_offset, where ngspice's default let a
 * latch at its trip point flip within one long step.

@@ -21,8 +21,9 @@ xadc vinp vinn vref clk rst_n
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done
 + vdd 0 sar_adc
 
-* The output latch starts set, because an operating point can leave it midway.
-.ic v(xadc.xcomp.q)={vdd} v(xadc.xcomp.qb)=0
+* The output latch starts set and the reset latch precharged, because an
+* operating point can leave either midway.
+.ic v(xadc.xcomp.q)={vdd} v(xadc.xcomp.qb)=0 v(xadc.xcomp.en)={vdd} v(xadc.xcomp.en_b)=0
 
 bvalid valid_level 0 v = v(valid)/{vdd}
 bdone done_level 0 v = v(cal_done)/{vdd}

@@ -92,8 +92,9 @@ cclkl clkl 0 150f
 btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3)>v(vdd)/2)*8
 + + (v(trim2)>v(vdd)/2)*4 + (v(trim1)>v(vdd)/2)*2 + (v(trim0)>v(vdd)/2)
 
-* The output latch starts set, because an operating point can leave it midway.
-.ic v(xcomp.q)={vdd} v(xcomp.qb)=0
+* The output latch starts set and the reset latch precharged, because an
+* operating point can leave either midway.
+.ic v(xcomp.q)={vdd} v(xcomp.qb)=0 v(xcomp.en)={vdd} v(xcomp.en_b)=0
 
 * The charge tolerance is cut to 1e-15 C, as in cal_offset, so that the step
 * control sees the latch nodes of the comparator.

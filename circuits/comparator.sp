@@ -69,15 +69,21 @@ XM14 outn  intp   vss   vss sg13_lv_nmos w=1.0u l=0.13u as=0.29p ad=0.29p ps=2.5
 * ------------------------------------------------------------------------------
 * Reset after the decision
 * ------------------------------------------------------------------------------
-* en is precharged while clkc is low and falls once outp or outn rises. Its
-* keepers hold it through the rest of the evaluation, because outp and outn
-* fall again as soon as the stages reset. The footer opens only while clkc is
-* high, so the precharge never fights the pull-down.
+* en is precharged while clkc is low and falls once outp or outn has risen
+* and the SR latch holds the same decision. Its keepers hold it through the
+* rest of the evaluation, because outp and outn fall again as soon as the
+* stages reset. The footer opens only while clkc is high, so the precharge
+* never fights the pull-down.
+* Without q and qb in the pull-down, en fell on a half-risen outp near the
+* trip point, and the reset cut the latch off before set_n had crossed, so
+* dec kept the previous decision (0.1 to 0.2 mV of hysteresis at ff_hot).
 XME1 en    clkc   vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * weak keeper, loses to a decision at ss_cold
 XME2 en    en_b   vdd   vdd sg13_lv_pmos w=0.15u l=0.5u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XME3 en    outp   enf   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XME4 en    outn   enf   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME3 en    outp   enp   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMF3 enp   q      enf   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XME4 en    outn   enn   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMF4 enn   qb     enf   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME5 en    en_b   enf   vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XME6 enf   clkc   vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XME7 en_b  en     vdd   vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
