@@ -718,8 +718,42 @@ box(top, "Metal1", m8.stripes[1] - 0.08, VDD_LOGIC, m8.stripes[1] + 0.08, m8.bot
 clock_b_x = poly_contact(top, m8, 0, m8.top + 0.35)
 clock_b_y = m8.top + 0.35
 
-island(top, "nmos", 0.6, 0.13, 2, ["enf", "en", "enf"], ["outn", "outp"], -0.66,
-       LOGIC_N_BOTTOM, -1, VSS_MID, "logic", balance={"outn", "outp"})                # ME4, ME3
+# en pull-down in one diffusion: stripes enf, enn, en, enp and enf under the
+# gates qb, outn, outp and q. The en stub leaves no room for pads under the
+# inner gates, so outn and outp are contacted above the row and join the
+# drains of M14 and M13 in Metal1. q and qb drop to the latch on Metal4,
+# clear of the Metal2 stubs of the P row.
+pull = Device(top, "nmos", 1.2, 0.13, 4, -1.17, LOGIC_N_BOTTOM)                     # MF4, ME4, ME3, MF3
+for x, net in zip(pull.stripes, ["enf", "", "en", "", "enf"]):
+    if net:
+        via(top, 1, x, pull.middle)
+        terminal("logic", net, x, pull.middle)
+    else:
+        # a bare stripe is short of the Metal1 minimum area
+        box(top, "Metal1", x - 0.08, pull.bottom - 0.3, x + 0.08, pull.bottom + 0.1)
+
+# q and qb at the ends of the row
+PULL_PAD = pull.right + 0.45
+pad_y = pull.bottom - 0.33
+for finger, side, net in ((0, -1, "qb"), (3, 1, "q")):
+    x1, x2 = pull.fingers[finger]
+    pad_x = side * PULL_PAD
+    box(top, "GatPoly", x1, pull.bottom - 0.18, x2, pull.bottom)
+    box(top, "GatPoly", min(x1, pad_x - 0.15), pull.bottom - 0.48, max(x2, pad_x + 0.15), pull.bottom - 0.18)
+    gate_contact(top, pad_x, pad_y)
+    for level in (2, 3):
+        via(top, level, pad_x, pad_y)
+    pads(top, pad_x, pad_y, (2, 3))
+    vwire(top, "Metal4", pad_x, pad_y, track_y("latch", net))
+    via(top, 3, pad_x, track_y("latch", net))
+
+# outn and outp above the row
+top_y = pull.top + 0.45
+for finger, drain_x in ((1, m14.stripes[1]), (2, -m14.stripes[1])):
+    x = poly_contact(top, pull, finger, top_y, up=False)
+    around(top, "GatPoly", x, top_y, 0.3, 0.3)
+    hwire(top, "Metal1", top_y, x, drain_x)
+    via(top, 1, drain_x, top_y)
 
 island(top, "pmos", 1.0, 0.13, 1, ["rail", "dec"], ["qb"], -0.405, LATCH_P_BOTTOM, -1, VDD_LOGIC, "latch")   # MD1
 island(top, "nmos", 0.5, 0.13, 1, ["rail", "dec"], ["qb"], -0.405, LATCH_N_TOP, 1, VSS_LATCH, "latch")       # MD2
@@ -854,7 +888,7 @@ for x in (me6.stripes[1], me5.stripes[1]):
     via(top, 1, x, me6.middle)
 hwire(top, "Metal2", me6.middle, me6.stripes[1], me5.stripes[1])
 
-# links to ME3, ME4 and M8s on the axis
+# links to the en pull-down and M8s on the axis
 via(top, 2, x0 - 0.2, GAP_CLKI_N)
 via(top, 2, en_x, GAP_EN)
 via(top, 2, me6.stripes[1], me6.middle)
@@ -927,6 +961,8 @@ spans[("logic", "en")].append(en_x)
 spans[("logic", "enf")].append(me6.stripes[1])
 spans[("int", "intn")].append(-CONTACT_X)
 spans[("drain", "tail")].append(0.0)
+spans[("latch", "qb")].append(-PULL_PAD)
+spans[("latch", "q")].append(PULL_PAD)
 
 
 # ------------------------------------------------------------------------------

@@ -50,6 +50,14 @@ stage. Each P device stands on the vdd rail of the second stage, its N
 partner hangs 1.8 um above it from a rail of its own, and the shared gate
 runs straight across the gap.
 
+The pull-down of en (ME3, ME4, MF3 and MF4) stands on the axis in the N row
+of the second stage as one diffusion of four fingers, with enn and enp on
+the two unwired stripes. MF4 and MF3 sit at the ends of the row and take qb
+and q from the output latch on Metal4, 1.6 um either side of the axis. The
+en stub between ME4 and ME3 leaves no room for their gate pads below the
+row, so their gates are contacted above it and join the drains of M14 and
+M13 in Metal1.
+
 The pins are given in the following table.
 
 .. list-table::
@@ -75,7 +83,7 @@ The pins are given in the following table.
 =========
 
 `signoff run signoff/comparator.toml -j 2` on this drawing gave zero DRC
-errors, an LVS match of 209 devices and 13 ports, 225.6 fF of extracted
+errors, an LVS match of 211 devices and 13 ports, 227.8 fF of extracted
 wiring and the decision time row met at every corner. Both planted layout
 faults were caught. The row table that puts a trim row on the wrong bit line
 fails LVS, and the tie strip left out under the vss rail of the int row
@@ -83,7 +91,7 @@ makes `make rules` report N+ areas of the left trim array farther than 20 um
 from any substrate tie, while LVS still matches.
 
 `make rules` found no LU.b and no wide-metal violation on the clean drawing,
-with 60.5 um2 of N+ area and 61.6 um2 of substrate tie.
+with 60.8 um2 of N+ area and 61.6 um2 of substrate tie.
 
 3. Matching
 ===========
@@ -236,13 +244,13 @@ pair.
      - 7.02
      - +3.8
    * - outp, outn
-     - 6.82
-     - 6.81
-     - +0.2
+     - 7.31
+     - 7.36
+     - -0.7
    * - set_n, rst_n
      - 1.55
      - 1.45
-     - +6.7
+     - +6.5
    * - xtrim_bit0, xtrim_bit0_n
      - 15.07
      - 15.40
@@ -264,7 +272,7 @@ pair.
      - 25.91
      - -2.1
    * - xtrim_bit5, xtrim_bit5_n
-     - 22.42
+     - 22.41
      - 22.55
      - -0.6
 
@@ -275,20 +283,44 @@ tracks lie at different heights, next to different neighbours.
 
 The wiring costs 126 fJ a comparison at ff_hot, found by removing the
 extracted wiring capacitance from scratch copies of the energy deck of the
-run in section 5. Of this, the reset logic nets (en, en_b, enf, kn, clki,
-clki_n) take 50 fJ, outp and outn 33 fJ, the int nodes 31 fJ, the clocks
-15 fJ and the output latch 15 fJ. Removing the wiring of n1 and p1 alone
-raises the energy by 6 fJ.
+drawn run in section 5. The share of each group of nets, found by removing
+every capacitance that touches the group, is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Energy (fJ)
+   * - all wiring
+     - 126
+   * - reset logic (en, en_b, enf, enn, enp, kn, clki, clki_n)
+     - 45
+   * - outp, outn
+     - 31
+   * - int nodes (intp, intn)
+     - 30
+   * - output latch (set_n, rst_n, q, qb, sn1, sn2, dec)
+     - 17
+   * - q, qb (within the output latch)
+     - 10
+   * - clocks (clkc, clkc_b)
+     - 16
+   * - n1, p1
+     - -6
+
+q and qb toggle only when the decision changes. The energy deck alternates
+its input in every period, so their share above is the most they can cost.
+Removing the wiring of n1 and p1 raises the energy.
 
 5. Figures of the drawn core
 ============================
 
 The drawn figures below come from `signoff sim signoff/sar.toml
 decision_time comparator_energy --corner tt,ss_cold,ff_hot -j 2 --out
-build/layout_figures` on this drawing, with the extracted comparator and the
-schematic clock buffer. The schematic figures come from the same command on a
-copy of sar.toml without the comparator's layout key (`--out
-build/schematic_figures`).
+build/layout_figures2` on this drawing, with the extracted comparator and
+the schematic clock buffer. The schematic figures come from the same command
+on a copy of sar.toml without the comparator's layout key (`--out
+build/schematic_figures2`).
 
 .. list-table::
    :header-rows: 1
@@ -299,25 +331,25 @@ build/schematic_figures`).
      - ff_hot
      - Limit
    * - decision_ns, schematic
-     - 5.58
-     - 5.72
-     - 6.89
+     - 5.56
+     - 5.70
+     - 6.86
      -
    * - decision_ns, drawn
-     - 7.73
-     - 8.98
-     - 8.65
+     - 7.81
+     - 9.09
+     - 8.71
      - 20
    * - energy_fj, schematic
-     - 213.9
-     - 151.0
-     - 381.7
+     - 214.8
+     - 152.0
+     - 383.6
      -
    * - energy_fj, drawn
-     - 287.3
-     - 210.9
-     - 480.0
+     - 289.1
+     - 212.9
+     - 481.4
      - 500 (250 at tt, stretch)
 
-The drawn core meets the energy limit at ff_hot by 20 fJ and misses the
-stretch goal at tt by 37 fJ.
+The drawn core meets the energy limit at ff_hot by 19 fJ and misses the
+stretch goal at tt by 39 fJ.
