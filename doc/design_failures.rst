@@ -168,6 +168,19 @@ in reset, and the .noise estimate described a comparator that was not
 evaluating. A .nodeset did not hold once ngspice went to gmin stepping. The
 bench now ties en to vdd through 1 kOhm, without noise.
 
+2.11 The early reset cut the output latch off
+---------------------------------------------
+
+The first early reset let en fall as soon as outp or outn passed the
+threshold of one NMOS, and the reset then stopped outp at about half the
+supply. Near the trip point at ff_hot set_n fell only to 0.62 V, above the
+SR latch's threshold, and dec kept the previous decision. The design review
+found it on four of six mismatch draws within 100 uV of the trip point. q
+and qb now stand in series with the pull-downs of en, so the stages reset
+only once the SR latch holds the new decision. The hold_droop deck then
+stopped with 'timestep too small' at ss_cold as the comparator decided, and
+it now sets the charge tolerance of cal_offset (design failures 4.3).
+
 3. Controller
 =============
 

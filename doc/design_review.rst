@@ -244,3 +244,177 @@ figures in full.
      - Row R11 called the switches long-channel devices.
      - R11 now describes the minimum-length stacks of the circuit.
      - None needed.
+
+4. Review of the drawn core, the model and the benches
+======================================================
+
+Once the whole specification was built, the drawn comparator, the model and
+the benches were read again by three readings that hunted faults in the
+layout and its own rule check, in the model and its figures, and in the
+benches and their measurements. Each finding is listed in the following
+table with its repair and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - V1
+     - hold_droop loaded each plate with 5 fF in place of the comparator.
+       Clocked on plates at 1.0 V and 0 V, the comparator took 3.9 nA from
+       the high plate at ff_hot, about 4 LSB over one conversion.
+     - high
+     - The cause is gate tunnelling of the thin-oxide input pair, into the
+       channel of the device that evaluates and out to the overlaps of the
+       device at vss. Both stages now reset as soon as the output latch has
+       decided, and the input pair is 8 x 0.8 um instead of 16 x 0.4 um. A
+       fixed load on each int node and shorter trim units keep the trim
+       step (design failures 2.9). The bench loads the plates with the
+       clocked comparator and its clock buffer.
+     - hold_droop at every corner with the extracted comparator, which
+       prints the switch's and the comparator's share (comparator input
+       current record).
+   * - V2
+     - The halves of the cross-coupled pair sat 1.53 um apart about the
+       axis, one finger each on its own active, with dummies as islands.
+     - high
+     - Both pairs are redrawn common-centroid and interdigitated in one row
+       with dummies in shared diffusion at the row ends.
+     - The centroid table of the comparator layout record, from
+       `make layout-record`.
+   * - V3
+     - Every bitk_n carried 6 to 9 um2 more Metal2 than its bitk.
+     - medium
+     - Both lines of each pair cross the axis on nested tracks, and bitk
+       carries a tap as long as that of bitk_n.
+     - The extracted net table of the comparator layout record (within
+       0.6 fF on every pair).
+   * - V4
+     - The own rule check measured the run per edge segment, so a jogged
+       neighbour passed, and its tests passed with doubled or halved
+       thresholds and wrong layer numbers.
+     - high
+     - The run is taken on the merged facing edges. Tests draw every rule
+       just past and just inside each threshold and check every layer read.
+     - The rule check's tests, and the planted fault int_row_tie_missing,
+       which the own check catches on the real drawing while LVS matches.
+   * - V5
+     - An ideal quantiser with the controller's trial rule reads +0.5 LSB
+       of offset.
+     - medium
+     - The offset is taken against the fit of the ideal staircase at the
+       run's own inputs.
+     - Tests of dc_codes with codes from an ideal quantiser, and shifts of
+       one LSB either way.
+   * - V6
+     - A reversed leakage sign, a doubled comparator noise or kT/C to the
+       wrong power left every model test passing.
+     - high
+     - Known-answer tests of each equation.
+     - The model's tests, each of which fails on its mutation.
+   * - V7
+     - model_check ran only at tt, where the leakage moves no code.
+     - medium
+     - A row of the project's own, model_agreement_hot, runs model_check
+       at ff_hot with the 1 LSB limit.
+     - model_check at ff_hot in the converter's sign-off.
+   * - V8
+     - model_trip and comparator_noise drew another comparator than the
+       converter, so the model's trip points and noise belonged to no
+       converter sample.
+     - medium
+     - The converter and every block run place the comparator and its
+       clock buffer first (design failures 4.8).
+     - model_sndr and model_check, whose block runs now share the
+       converter's draw at each seed.
+   * - V9
+     - The comparator benches drive the core from ideal 2 pF capacitors.
+     - medium
+     - Open. The benches move to the kit's capacitors or the drawn DAC
+       with the drawing of the DAC.
+     - decision_time, comparator_energy, comparator_noise and cal_offset
+       once the DAC is drawn.
+   * - V10
+     - Only the comparator is drawn, so the DAC's weights and top-plate
+       parasitic are estimates.
+     - high
+     - Open. The DAC is drawn, extracted and signed off in its own
+       configuration, and the model takes its weights from the extraction.
+     - signoff/cdac.toml, whose items stand in signoff/pending until then.
+   * - V11
+     - Single cuts on the int nodes and supplies, and the clock pins
+       between the input pins.
+     - medium
+     - At least two cuts on every connection of the int nodes, the inputs
+       and the supplies. The clock pins are on the right edge and the
+       inputs on the top edge.
+     - The comparator layout record.
+   * - V12
+     - The power row simulates the controller without its clock tree,
+       buffers and wires.
+     - medium
+     - Open. The power bench moves to the routed netlist with the
+       controller's clock gating.
+     - power, once the controller changes.
+
+5. Review of the early reset
+============================
+
+The early reset changed the comparator's topology, so it was read by a
+reviewer who had no part in it and was given only the specification, the
+plan and the changed circuits. The reviewer worked each case on the
+schematics, with mismatch draws where they mattered. The findings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - E1
+     - en fell as soon as outp or outn passed the threshold of one NMOS, and
+       the reset then stopped outp at about half the supply. Near the trip
+       point at ff_hot set_n reached only 0.62 V and dec kept the previous
+       decision, on four of six mismatch draws within 100 uV of the trip
+       point, which is 0.1 to 0.2 mV of hysteresis.
+     - medium
+     - q and qb stand in series with the two pull-downs of en, so the stages
+       reset only once the SR latch holds the new decision (design failures
+       2.11). The same draws then gave no stale decision.
+     - The reviewer's runs on the draws that failed. decision_time,
+       cal_offset and dc_codes run the repaired circuit.
+   * - E2
+     - The trim range at ss_cold is 18.9 mV against the plan's 23 mV, and the
+       step at ff_hot 1.26 mV against 1.2 mV. The input pair is in moderate
+       inversion at ff_hot (gm/Id 12.7 /V), so the step varies 2.0 times
+       between the corners, not 1.7 times, and no unit length meets both
+       budgets. The first cut missed them in the same way.
+     - low
+     - None in the circuit. The untrimmed offset is 2.8 mV sigma at ss_cold
+       over 20 draws (6.1 mV at most), so the range covers 6.7 sigma, and
+       the residual stays within one step, below the 2.5 mV limit. The
+       plan's budgets and its weak-inversion statement are the plan's to
+       correct.
+     - cal_offset over 20 samples at every corner.
+   * - E3
+     - A bench that starts with clk low and cmp_en high finds en low in its
+       operating point, so the first evaluation is skipped.
+     - low
+     - Every bench that holds the comparator starts en high and en_b low by
+       .ic, beside q and qb.
+     - The benches.
+
+The reviewer also checked and found sound: no double decision and no missing
+reset at any corner or crossing with inputs from 1 uV to 50 mV, the decision
+time near the trip point (at most 11 ns at ss, 1.08 V and 125 C), the
+energy, the kickback left on floating 2 pF plates (below 7 uV), the sign of
+the trim in calibration, and the leakage at ff_hot with the plates at 1.0 V
+and 0 V (0.025 nA and 0.142 nA).

@@ -166,7 +166,83 @@ The power at tt_wcs is split into 1.450 uW analog, 0.782 uW reference and
 3.423 uW logic, and at tt_bcs into 1.319 uW, 0.650 uW and 3.412 uW. The
 reference power follows the capacitance of the arrays.
 
-3. Earlier noise runs
+3. Comparator with the early reset
+==================================
+
+The table above was run with the first drawn comparator. After the
+comparator gained its early reset, with the reset qualified by the SR latch, and was redrawn, its four short benches
+were run again at the six crossings with `signoff sim
+doc/runs/crossings/sar_crossings.toml decision_time comparator_energy
+comparator_noise hold_droop -j 6` (extracted comparator, other blocks as
+schematics, no mismatch). hold_droop now loads the plates with the clocked
+comparator. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (figure)
+     - Limit
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
+     - ss_hot
+     - ff_low
+   * - hold_droop (droop_lsb)
+     - 0.5
+     - 0.020
+     - 0.021
+     - 0.137
+     - 0.334
+     - 0.052
+     - 0.374
+   * - hold_droop (droop_comparator_lsb)
+     -
+     - 0.013
+     - 0.016
+     - 0.004
+     - 0.089
+     - 0.006
+     - 0.080
+   * - hold_droop (stress_v)
+     - 1.65
+     - 1.623
+     - 1.562
+     - 1.525
+     - 1.630
+     - 1.562
+     - 1.436
+   * - decision_time (decision_ns)
+     - 20
+     - 7.81
+     - 7.81
+     - 9.10
+     - 8.71
+     - 13.17
+     - 10.23
+   * - comparator_energy (energy_fj)
+     - 500
+     - 289.3
+     - 289.3
+     - 213.2
+     - 481.4
+     - 235.0
+     - 317.1
+   * - comparator_noise (input_noise_mv)
+     - 0.6
+     - 0.153
+     - 0.153
+     - 0.117
+     - 0.204
+     - 0.201
+     - 0.205
+
+Every figure meets its limit. The slow process at 125 C still gives the
+longest decision, now 13.2 ns against 20 ns, because the redrawn second stage
+and the reset logic carry more wiring. The switch stress at ff_wcs is
+1.630 V against the kit's 1.65 V, a figure of the sampling switches.
+
+4. Earlier noise runs
 =====================
 
 An earlier run of comparator_noise at ff, 1.08 V, 125 C read 0.652 mV, above

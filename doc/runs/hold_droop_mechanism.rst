@@ -222,3 +222,15 @@ tt,ss_cold,ff_hot -j 1` (schematics) gave the following figures.
 In the ff_hot waveform of that run the current into topp settles at -0.30 nA
 within 40 ns of the hold and stays there, while topn draws -7.5 pA. The
 limit of the specification is 0.5 LSB.
+
+6. Comparator load
+==================
+
+The runs above loaded each plate with 5 fF in place of the comparator. The
+bench now loads the plates with the comparator and its clock buffer, clocked
+as in a conversion, and prints the switch's and the comparator's share of
+the droop apart. The comparator's share, its cause and its repair are in the
+comparator input current record. With the repaired comparator the switch's
+share at ff_hot is unchanged at 0.29 LSB, and the comparator adds 0.10 to
+0.14 LSB, almost all of it the current that the input gate at vss tunnels
+into the low plate.

@@ -77,7 +77,9 @@ signoff noted in the log. After it, every operating point below converged
 by dynamic gmin stepping, and no log contains the transient fallback.
 
 The dc_codes figures after the change are given in the following table. The
-limit of the specification is 3 LSB for the fit error.
+limit of the specification is 3 LSB for the fit error. The offset error is
+given against the fit of the ideal staircase, which reads 0.5 LSB lower than
+the intercept of 511 that the run printed (design failures 4.9).
 
 .. list-table::
    :header-rows: 1
@@ -93,21 +95,21 @@ limit of the specification is 3 LSB for the fit error.
      - 31
      - 8.858
      - 0.417
-     - 0.375
+     - -0.125
      - 2.10
      - dynamic gmin stepping
    * - ss_cold
      - 31
      - 8.858
      - 0.464
-     - 0.376
+     - -0.124
      - 1.92
      - dynamic gmin stepping
    * - ff_hot
      - 31
      - 8.857
      - 0.463
-     - 0.125
+     - -0.375
      - 2.12
      - dynamic gmin stepping
 

@@ -36,15 +36,17 @@ The blocks and their files are listed in the following table.
 
 The bench clock is 2.6 MHz. A conversion takes 13 periods: two of sampling, ten comparisons (MSB first), and one in which data[9:0] is valid. After rst_n rises the controller resets both top plates to vss, lifts them to about vref/2 with the MSB capacitors, and binary-searches the trim code with three comparisons a bit. cal_done rises 20 periods after the first clock edge, and conversions follow.
 
-The trim code is held from cal_done until the next reset, while the offset that it cancels and the trim's own step move with temperature. rst_n must therefore be pulsed again after the die temperature has changed by more than 45 C since cal_done. The figure comes from `make drift` (20 mismatch samples at typical with the extracted comparator, calibrated at -40 C and measured at 125 C): their drift rates have a standard deviation of 8.9 uV/C, and a rate three standard deviations beyond the mean uses up in 45 C the 1.26 mV that the worst calibration of the sign-off draws (1.24 mV at ff_hot, calibration convergence record) leaves below the 2.5 mV residual limit. `make drift-warm` calibrates the same samples at 27 C and holds their codes at 72 C, where the worst of them leaves 1.11 mV (temperature drift record).
+The trim code is held from cal_done until the next reset, while the offset that it cancels and the trim's own step move with temperature. rst_n must therefore be pulsed again after the die temperature has changed by more than 45 C since cal_done. The figure comes from `make drift` (20 mismatch samples at typical with the extracted comparator, calibrated at -40 C and measured at 125 C): their drift rates have a standard deviation of 8.9 uV/C, and a rate three standard deviations beyond the mean uses up in 45 C the 1.26 mV that the worst calibration of the sign-off draws (1.24 mV at ff_hot, calibration convergence record) leaves below the 2.5 mV residual limit. `make drift-warm` calibrates the same samples at 27 C and holds their codes at 72 C, where the worst of them leaves 1.11 mV (temperature drift record). Both drift runs were made with the comparator before its early reset and narrower input pair, and have not been repeated since.
 
-The comparator's first stage stops the slower node at its quenching point. The picture below is from the decision_time bench at tt, with a +1 mV input, on the drawn and extracted comparator (`signoff sim signoff/sar.toml decision_time --corner tt`, then scripts/plot_discharge.py). intN falls to ground while intP stops near 0.66 V.
+The comparator's first stage stops the slower node at its quenching point. Both stages reset as soon as the output latch has decided, and an SR latch holds dec until the next evaluation, so the thin-oxide input pair evaluates for a few nanoseconds of each period instead of the whole low half. Its gates would otherwise tunnel several nanoamperes from a held top plate at 125 C (comparator input current record). The picture below is from the decision_time bench at tt, with a +1 mV input, on the drawn and extracted comparator (`signoff sim signoff/sar.toml decision_time --corner tt`, then scripts/plot_discharge.py). intP stops near 0.60 V while intN falls to about 0.07 V, and once the SR latch holds the decision both return to the supply.
 
 ![intP and intN over one decision](doc/img/comparator_discharge.png)
 
 ## 3. Layout
 
-The comparator with its trim array is drawn by one KLayout script from the kit's PCells (`make layout`). The intP and intN halves, their trim arrays and bit lines are mirror images about the vertical axis, the input pair and the cross-coupled pair are common-centroid with dummies at their ends, and the cell is 35.4 x 48.1 um (1702 um2). `signoff run signoff/comparator.toml` finds no DRC error and an LVS match (192 devices, 13 ports), and every bench of the converter simulates its extracted netlist (comparator layout record). The other blocks are not drawn yet and are simulated as schematics.
+The comparator with its trim array is drawn by one KLayout script from the kit's PCells (`make layout`). The intP and intN halves, their trim arrays and bit lines are mirror images about the vertical axis, and the input pair and the cross-coupled pair are each one common-centroid, interdigitated row with dummies in shared diffusion at its ends. Every connection of the int nodes, the inputs and the supplies has at least two cuts. The inputs leave on the top edge and the clocks on the right edge, so no clock runs between the two top-plate lines. The cell is 35.8 x 40.8 um (1460 um2). `signoff run signoff/comparator.toml` finds no DRC error and an LVS match (211 devices, 13 ports), and every bench of the converter simulates its extracted netlist. The centroid of each matched pair and the extracted capacitance of each mirrored pair of nets are in the comparator layout record (`make layout-record`).
+
+The DAC, the sampling switches and the clock buffer are not drawn yet and are simulated as schematics. Each has a sign-off configuration of its own (signoff/cdac.toml, sample_switch.toml and clock_buffer.toml) with its locked row, and their drawing, comparison and extraction items stand in signoff/pending until the blocks are drawn.
 
 ![Drawn comparator core](doc/img/comparator_layout.png)
 
@@ -62,7 +64,7 @@ The chip-level model (model/sar_adc_model.sv) wraps the same rtl/sar_ctrl.sv tha
 | Comparator | in the low half of each clock period with cmp_en high, dec = (v_topp - v_topn + n > v_trip(trim)), with n a Gaussian draw of the comparator noise and v_trip a straight line through the trip points at trim codes 0, 32 and 63 |
 | Reference | vref, the corner's 1.0 V |
 
-Random draws come from a seeded xorshift generator, so Icarus and Verilator give the same sequence. Every number of the model comes from a parameter file that the block runs write at the corner and mismatch sample of the run (sarmeas/model_blocks.py), never from a past run. The block runs are listed in the following table.
+Random draws come from a seeded xorshift generator, so Icarus and Verilator give the same sequence. Every number of the model comes from a parameter file that the block runs write at the corner and mismatch sample of the run (sarmeas/model_blocks.py), never from a past run. ngspice draws mismatch device by device in netlist order, so the converter and every block run place the comparator and its clock buffer first and the switch and arrays after them. The trip points, the noise, the arrays and the leakage of a model run therefore belong to the converter of the same seed, and so does the comparator of cal_offset. The block runs are listed in the following table.
 
 | Parameter | Block run | Netlist |
 |---|---|---|
