@@ -110,7 +110,12 @@ def gate_contact(cell, x, y, count=1, up=True):
     """Poly pad with its contacts along x, the Metal1 pad and Via1 to Metal2."""
     span = (count - 1) * CUT_PITCH
     around(cell, "GatPoly", x, y, span + 0.3, 0.3)
-    around(cell, "Metal1", x, y, span + 0.3, 0.3)
+    pad_cuts(cell, x, y, count, up)
+
+
+def pad_cuts(cell, x, y, count, up):
+    """Metal1 pad with its contacts along x, and Via1 to Metal2 if up."""
+    around(cell, "Metal1", x, y, (count - 1) * CUT_PITCH + 0.3, 0.3)
     for cx, cy in cut_centres(x, y, count, "x"):
         around(cell, "Cont", cx, cy, 0.16, 0.16)
     if up and count == 1:
@@ -336,14 +341,7 @@ def poly_contact(cell, device, finger, y, count=1, up=True):
     x = (x1 + x2) / 2
     edge = device.top if y > device.middle else device.bottom
     box(cell, "GatPoly", x1, edge, x2, y + (0.15 if y > edge else -0.15))
-    around(cell, "Metal1", x, y, (count - 1) * CUT_PITCH + 0.3, 0.3)
-    for cx, cy in cut_centres(x, y, count, "x"):
-        around(cell, "Cont", cx, cy, 0.16, 0.16)
-    if up and count == 1:
-        around(cell, "Via1", x, y, 0.19, 0.19)
-        around(cell, "Metal2", x, y, 0.2, 0.29)
-    elif up:
-        via(cell, 1, x, y, count, "x")
+    pad_cuts(cell, x, y, count, up)
     return x
 
 
