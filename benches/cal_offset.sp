@@ -16,12 +16,12 @@ cal_offset: comparator trip point before and after start-up calibration
 .param period=385n
 .param vcm=0.5
 .param vos=0
-.param step_start=12m step_floor=20u step_periods=2
-.param trim_step_start=2.5m trim_step_periods=2
-.param release=17
-.param restart=39
-.param stop=53
-.param average=4
+.param step_start=16m step_floor=20u
+.param trim_step_start=3.5m
+.param release=12
+.param restart=34
+.param stop=44
+.param average=2
 
 * ------------------------------------------------------------------------------
 * Supply, clock and reset
@@ -42,16 +42,18 @@ rreset rst_src rst_n 1k
 * Each loop integrates -step for dec high and +step for dec low, over the
 * periods in which the comparator is enabled. track runs while the controller
 * is held in reset and track_cal from cal_done on, starting from zero. The
-* step decays by e every step_periods periods from the start of each search,
-* down to step_floor. The search in reset covers about 30 mV, and the one after
-* calibration about 6 mV, because the residual is small. A residual beyond
-* that range still reads well above the limit. Logic levels are scaled by the
-* supply parameter, not by v(vdd), because an operating-point iterate that
-* diverged once took the node to zero and the division stopped the run.
+* step halves every period from the start of each search, a binary search,
+* down to step_floor. The search in reset travels 16 mV / ln 2, about 23 mV,
+* and the one after calibration about 5 mV, because the residual is small. A
+* residual beyond that range still reads well above the limit. The first
+* search reaches the floor after 9.6 periods and the second 7.5 periods after
+* restart. Logic levels are scaled by the supply parameter, not by v(vdd),
+* because an operating-point iterate that diverged once took the node to zero
+* and the division stopped the run.
 
 vfirst first 0 pwl(0 1 {release*period} 1 {release*period+1n} 0)
-bstep step 0 v = v(first) * max({step_start}*exp(-time/({step_periods}*{period})), {step_floor})
-+ + (1 - v(first)) * max({trim_step_start}*exp(-max(time-{restart}*period, 0)/({trim_step_periods}*{period})), {step_floor})
+bstep step 0 v = v(first) * max({step_start}*pow(2, -time/{period}), {step_floor})
++ + (1 - v(first)) * max({trim_step_start}*pow(2, -max(time-{restart}*period, 0)/{period}), {step_floor})
 bdone done_level 0 v = v(cal_done)/{vdd}
 btrack 0 track i = v(first) * v(cmp_en)/{vdd} * v(step)/{period} * (1 - 2*v(dec)/{vdd})
 btrack_cal 0 track_cal i = v(done_level) * v(cmp_en)/{vdd} * v(step)/{period} * (1 - 2*v(dec)/{vdd})
@@ -105,11 +107,13 @@ btrim trim_code 0 v = (v(trim5)>v(vdd)/2)*32 + (v(trim4)>v(vdd)/2)*16 + (v(trim3
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* Each trip point is the mean of its loop over the last 4 periods, when the
+* Each trip point is the mean of its loop over the last 2 periods, when the
 * step has reached the floor. At the floor the loop steps up and down between
-* two levels, so an even count gives their midpoint. Four periods gave the
-* residuals of eight within 2 uV on two samples and both planted offsets at
-* tt, in a sixth less time.
+* two levels, so an even count gives their midpoint. The binary search and the
+* two-period mean replaced a step that decayed by e every 2 periods and a
+* four-period mean (53 periods a run). On one sample at tt with +10 mV
+* planted, the trimmed trip point moved by 10 uV and the untrimmed one by
+* 8 uV, about half a floor step, with a sixth fewer time points.
 
 .meas tran cal_done_s when v(done_level)=0.5 rise=1 td={(release+1)*period}
 .meas tran trim_code find v(trim_code) at={(stop-1)*period}
