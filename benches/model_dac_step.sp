@@ -3,7 +3,7 @@ model_dac_step: top-plate step of the MSB groups and hold leakage of each plate
 * model_dac_step.sp      MSB step on the top plates, hold leakage
 * ==============================================================================
 * The front end samples for two periods with the bottom plates at the first
-* trial code (N array 512, P array 511) and holds for ten, while the
+* trial code (N array 512, P array 511) and holds for six, while the
 * comparator decides in every period as in a conversion. The MSB group of
 * each array then switches (dn9 falls, dp9 rises). The step that each top
 * plate takes, over the swing of its MSB bottom plate, gives the plate's
@@ -17,7 +17,7 @@ model_dac_step: top-plate step of the MSB groups and hold leakage of each plate
 .param vin_p=0.05 vin_n=0.95
 .param period=385n tsample=10n
 .param topen={tsample + 2*period}
-.param tstep={topen + 10*period}
+.param tstep={topen + 6*period}
 .param tmid={tstep + period}
 .param tstop={tmid + 6*period}
 
@@ -126,7 +126,18 @@ rchargen chargen 0 1e12
 
 .save v(topp) v(topn) v(chargep) v(chargen) v(xdac.pb9) v(xdac.nb9)
 
-.tran 0.1n {tstop} 0 10n
+* At ff_hot, samples 7 and 8 of the sign-off run stopped with 'timestep too
+* small' at the clock edge 2.5 periods after the switch opened, with a 10 ns
+* maximum step and the default charge tolerance. The step after that edge
+* failed its Newton iteration and every shorter retry started from the
+* diverged iterate (calibration convergence record). A charge tolerance of
+* 1e-15 C alone, as in cal_offset and model_trip, did not move the failure in
+* sample 7; with a 5 ns maximum step both samples ran through. The shorter
+* hold (six periods, four-period windows, before ten and seven) keeps the run
+* time, and moved the leakage figures of samples 1 and 8 at ff_hot by 0.3 %
+* at most against the seven-period windows.
+.options chgtol=1e-15
+.tran 0.1n {tstop} 0 5n
 
 .control
 run
@@ -135,7 +146,7 @@ run
 * Hold leakage
 * ------------------------------------------------------------------------------
 * Values are read at the last time point before each instant. The window
-* runs over seven whole periods, from the end of the reset half before the
+* runs over four whole periods, from the end of the reset half before the
 * second decision after the switch opens, so the comparator's kickback
 * cancels. The leakage is taken from the charge that enters each plate and
 * includes the gate current of the input pair while it decides. The voltage
@@ -148,7 +159,7 @@ let period = 385n
 let open = 10n + 2*period
 let points = length(time)
 let first = floor(mean(time le (open + 1.5*period - 5n))*points + 0.5) - 1
-let last = floor(mean(time le (open + 8.5*period - 5n))*points + 0.5) - 1
+let last = floor(mean(time le (open + 5.5*period - 5n))*points + 0.5) - 1
 let span = time[last] - time[first]
 let leak_p_a = 1p*(v(chargep)[last] - v(chargep)[first]) / span
 let leak_n_a = 1p*(v(chargen)[last] - v(chargen)[first]) / span
@@ -160,8 +171,8 @@ meas tran plate_p_v avg v(topp) from=$&window_start to=$&window_stop
 meas tran plate_n_v avg v(topn) from=$&window_start to=$&window_stop
 
 * the same over four whole periods after the step, plates near mid level
-let mid_first = floor(mean(time le (open + 12.5*period - 5n))*points + 0.5) - 1
-let mid_last = floor(mean(time le (open + 16.5*period - 5n))*points + 0.5) - 1
+let mid_first = floor(mean(time le (open + 8.5*period - 5n))*points + 0.5) - 1
+let mid_last = floor(mean(time le (open + 12.5*period - 5n))*points + 0.5) - 1
 let mid_span = time[mid_last] - time[mid_first]
 let leak_mid_p_a = 1p*(v(chargep)[mid_last] - v(chargep)[mid_first]) / mid_span
 let leak_mid_n_a = 1p*(v(chargen)[mid_last] - v(chargen)[mid_first]) / mid_span
@@ -176,8 +187,8 @@ meas tran plate_mid_n_v avg v(topn) from=$&mid_start to=$&mid_stop
 * From 5 ns before the step to one period later, before the comparator
 * decides again.
 
-let before = floor(mean(time le (open + 10*period - 5n))*points + 0.5) - 1
-let after = floor(mean(time le (open + 11*period - 5n))*points + 0.5) - 1
+let before = floor(mean(time le (open + 6*period - 5n))*points + 0.5) - 1
+let after = floor(mean(time le (open + 7*period - 5n))*points + 0.5) - 1
 let step_p_v = v(topp)[after] - v(topp)[before]
 let step_n_v = v(topn)[after] - v(topn)[before]
 let swing_p_v = v(xdac.pb9)[after] - v(xdac.pb9)[before]

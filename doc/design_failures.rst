@@ -324,6 +324,24 @@ eight bench inputs. The reference is now the fit of the ideal staircase at
 the run's own inputs, and every offset figure of earlier runs reads 0.5 LSB
 lower with it.
 
+4.10 The DAC-step run stopped at a clock edge at ff_hot
+-------------------------------------------------------
+
+In the whole CI run at 9f9533d, model_dac_step stopped with 'timestep too
+small' at ff_hot, samples 7 and 8, at the clock edge 2.5 periods after the
+switch opened, so two of the 30 model_sndr runs gave no SNDR and the
+sign-off failed. The deck had a 10 ns maximum step and ngspice's default
+charge tolerance. The point at the edge was accepted with the comparator at
+rest; the step after it failed its Newton iteration, and every shorter retry
+started from the diverged iterate. The CI run at f9a2088 had also ended
+with a failed sign-off, whose printed end did not show the row. A charge
+tolerance of 1e-15 C, or 1e-16 C, more Newton iterations, a larger gmin or
+the trapezoidal rule each left sample 7 failing at the same instant; a 5 ns
+maximum step let both samples run through. The deck now has the 5 ns step
+and the 1e-15 C tolerance of cal_offset, and holds for six periods with
+four-period leakage windows instead of ten and seven, which keeps its run
+time. On samples 1 and 8 at ff_hot the leakage figures moved by 0.3 % at most.
+
 5. Layout
 =========
 
