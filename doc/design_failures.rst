@@ -342,6 +342,42 @@ and the 1e-15 C tolerance of cal_offset, and holds for six periods with
 four-period leakage windows instead of ten and seven, which keeps its run
 time. On samples 1 and 8 at ff_hot the leakage figures moved by 0.3 % at most.
 
+4.11 CI over 40 minutes with the repaired comparator
+----------------------------------------------------
+
+The whole CI run at f9a2088, with the repaired comparator and the five
+sign-offs, took 63 minutes (3765 s) and failed on the run of design failure
+4.10. Each extracted cal_offset run had doubled under full load, from about
+140 s (the 60 runs had filled 18 minutes of 8 cores) to 292 s. Alone on the machine, one run of the deck took 130 s with
+the comparator before its early reset and 195 s with the repaired one: the
+repaired core has 264 devices with its clock buffer against 228 (the reset
+latch and the 16 input fingers), its runs took 16 % more Newton iterations,
+and each iteration took 28 % longer. The trim array's 126 unit devices are a
+third of the comparator's load time, and they stay units (design failure
+2.1).
+
+Two changes cut the run (step control record). ngspice had cut trtol from 7
+to 1 in every deck with the controller's d_cosim view; xtrtol=7 keeps 7 there,
+which removed two fifths of cal_offset's time points and left the codes of
+dc_codes unchanged. cal_offset now searches by halving its step every period
+and takes a two-period mean, in 44 periods instead of 53. With both, a
+cal_offset run took 112 s under full load, and the whole CI run at 9f9533d
+took 44 minutes 48 seconds and 308 minutes of CPU time. At 12e191e the
+project's eight-point rows start before its short ones, and the DAC-step run
+holds for fewer periods at a shorter step (design failure 4.10), which left
+the work unchanged. That run took 56 minutes 22 seconds and 392 minutes of
+CPU time: each cal_offset run took 135 s on the same deck, so the machine
+ran about a quarter slower.
+
+A looser reltol was tried on cal_offset and rejected: 3e-4 cut a quarter of
+the time points but moved the residual by 35 uV, and 1e-3 moved it by
+290 uV. A 10 ns maximum step in the converter decks was not taken, because
+that step let the DAC-step run stop (design failure 4.10). At 308 minutes of
+CPU time, 8 cores busy throughout would need 38.5 minutes, and the runs that
+end the sign-off and the planted faults leave cores idle, so the time stays
+above the target until the benches do less work or the extracted netlists
+simulate faster.
+
 5. Layout
 =========
 

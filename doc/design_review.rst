@@ -277,7 +277,8 @@ table with its repair and the run or test that covers it.
        clocked comparator and its clock buffer.
      - hold_droop at every corner with the extracted comparator, which
        prints the switch's and the comparator's share (comparator input
-       current record).
+       current record). In the CI run at 12e191e: 0.40 LSB at ff_hot, of
+       which 0.29 LSB the switch and 0.11 LSB the comparator.
    * - V2
      - The halves of the cross-coupled pair sat 1.53 um apart about the
        axis, one finger each on its own active, with dummies as islands.
@@ -321,7 +322,9 @@ table with its repair and the run or test that covers it.
      - medium
      - A row of the project's own, model_agreement_hot, runs model_check
        at ff_hot with the 1 LSB limit.
-     - model_check at ff_hot in the converter's sign-off.
+     - model_check at ff_hot in the converter's sign-off. In the CI run at
+       12e191e one code of eight differs by 1 LSB (176 against 175 at
+       -0.64 V), at the limit, with trim code 31 in both.
    * - V8
      - model_trip and comparator_noise drew another comparator than the
        converter, so the model's trip points and noise belonged to no

@@ -90,45 +90,48 @@ The reset release is a false path in flow/constraint.sdc. rst_n is released asyn
 
 ## 6. Results
 
-Every figure below comes from the whole CI run (`.ci/run`, which runs `make test`) on a clean clone of main at commit 0440942 on 2026-12-26, with signoff's fixed seeds for the mismatch samples. Both verdicts were SIGNOFF PASS, and signoff/pending holds no row. The Netlist column names what the bench simulated: "extracted" is the drawn and extracted comparator with the other blocks as schematics, "schematic" is a bench without the comparator, and "model" is the real-number model with its parameters from block runs at the same corner and sample. signoff labels every converter row as on the schematic, because only the comparator is drawn. doc/datasheet.rst collects the same run (`make datasheet`).
+Every figure below comes from the whole CI run (`.ci/run`, which runs `make test`) on a clean clone of main at commit 12e191e on 2026-12-26, with signoff's fixed seeds for the mismatch samples. The converter's and the comparator's verdicts were SIGNOFF PASS. The DAC, the sampling switches and the clock buffer are not drawn yet, so their own sign-offs are SIGNOFF OPEN, with their drawing, comparison, extraction and locked row listed in signoff/pending, which CI prints. The Netlist column names what the bench simulated: "extracted" is the drawn and extracted comparator with the other blocks as schematics, and "model" is the real-number model with its parameters from block runs at the same corner and sample. signoff labels every converter row as on the schematic, because only the comparator is drawn. doc/datasheet.rst collects the same run (`make datasheet`).
 
 | Row | Limit | Worst figure | Corners | Netlist | Run |
 |---|---|---|---|---|---|
-| Eight DC codes, distance from the fitted line, typical | 3 LSB | 0.39 LSB (trim code 31) | tt | extracted | dc_codes |
+| Eight DC codes, distance from the fitted line, typical | 3 LSB | 0.46 LSB (trim code 31) | tt | extracted | dc_codes |
 | Eight DC codes, distance from the fitted line | 3 LSB | 0.46 LSB | tt, ss_cold, ff_hot | extracted | dc_codes |
-| Offset error (reported) | | 0.38 LSB | tt, ss_cold, ff_hot | extracted | dc_codes |
-| Gain error (reported) | | 2.05 % | tt, ss_cold, ff_hot | extracted | dc_codes |
-| Offset error with both inputs at 0 V and at 1.0 V through calibration | 2 LSB | 0.13 LSB | tt | extracted | dc_codes |
-| Total power at 200 kS/s | 15 uW | 5.54 uW (1.39 analog, 0.72 reference, 3.44 logic) | tt | extracted | power |
-| Residual offset after calibration | 2.5 mV | 1.15 mV | tt, ss_cold, ff_hot, 20 samples each | extracted | cal_offset |
-| Untrimmed offset, sigma of 20 samples (reported) | | 3.26 mV | tt, ss_cold, ff_hot | extracted | cal_offset |
-| Residual offset with +10 and -10 mV planted at the input | 2.5 mV | 0.31 mV | tt | extracted | cal_offset |
-| Comparator noise (estimate from .noise) | 0.6 mV rms | 0.175 mV | tt, ss_cold, ff_hot | extracted | comparator_noise |
-| Comparator noise at the crossings: fast and slow process, each at 1.08 V and 125 C | 0.6 mV rms | 0.186 mV | ff_hot at 1.08 V, ss_cold at 125 C | extracted | comparator_noise |
-| Comparator energy a comparison | 500 fJ | 403 fJ | ff_hot | extracted | comparator_energy |
-| Comparator energy at tt (stretch) | 250 fJ | 242 fJ | tt | extracted | comparator_energy |
-| Decision time at 1 mV | 20 ns | 6.6 ns | tt, ss_cold, ff_hot | extracted | decision_time |
-| Decision time at 1 mV, comparator cell sign-off | 20 ns | 6.6 ns | tt, ss_cold, ff_hot | extracted | decision_time (comparator.toml) |
-| Hold droop over one conversion | 0.5 LSB | 0.30 LSB (from the charge off the plates) | tt, ss_cold, ff_hot | schematic | hold_droop |
-| SNDR near Nyquist, -1 dBFS | 56 dB | 59.15 dB (ENOB 9.53) | tt, ss_cold, ff_hot, 10 samples each | model | model_sndr |
-| SNDR near Nyquist (stretch) | 59 dB | 59.15 dB | tt, ss_cold, ff_hot, 10 samples each | model | model_sndr |
-| SNDR near Nyquist, two samples at typical | 56 dB | 60.44 dB | tt | model | model_sndr |
+| Offset error (reported) | | -0.50 LSB (-0.125 to -0.50) | tt, ss_cold, ff_hot | extracted | dc_codes |
+| Gain error (reported) | | 1.98 % (1.78 to 1.98) | tt, ss_cold, ff_hot | extracted | dc_codes |
+| Offset error with both inputs at 0 V and at 1.0 V through calibration | 2 LSB | -0.125 LSB | tt | extracted | dc_codes |
+| Total power at 200 kS/s | 15 uW | 5.58 uW (1.42 analog, 0.72 reference, 3.44 logic) | tt | extracted | power |
+| Residual offset after calibration | 2.5 mV | 0.89 mV | tt, ss_cold, ff_hot, 20 samples each | extracted | cal_offset |
+| Untrimmed offset, sigma of 20 samples (reported) | | 3.02 mV | tt, ss_cold, ff_hot | extracted | cal_offset |
+| Residual offset with +10 and -10 mV planted at the input | 2.5 mV | 0.53 mV | tt | extracted | cal_offset |
+| Comparator noise (estimate from .noise) | 0.6 mV rms | 0.204 mV | tt, ss_cold, ff_hot | extracted | comparator_noise |
+| Comparator noise at the crossings: fast and slow process, each at 1.08 V and 125 C | 0.6 mV rms | 0.205 mV | ff_hot at 1.08 V, ss_cold at 125 C | extracted | comparator_noise |
+| Comparator energy a comparison | 500 fJ | 481 fJ | ff_hot | extracted | comparator_energy |
+| Comparator energy at tt (stretch) | 250 fJ | 289 fJ, missed | tt | extracted | comparator_energy |
+| Decision time at 1 mV | 20 ns | 9.09 ns | tt, ss_cold, ff_hot | extracted | decision_time |
+| Decision time at 1 mV, comparator cell sign-off | 20 ns | 9.09 ns | tt, ss_cold, ff_hot | extracted | decision_time (comparator.toml) |
+| Hold droop over one conversion, plates loaded by the clocked comparator | 0.5 LSB | 0.40 LSB (0.29 switch, 0.11 comparator) | tt, ss_cold, ff_hot | extracted | hold_droop |
+| SNDR near Nyquist, -1 dBFS | 56 dB | 59.80 dB (ENOB 9.64) | tt, ss_cold, ff_hot, 10 samples each | model | model_sndr |
+| SNDR near Nyquist (stretch) | 59 dB | 59.80 dB | tt, ss_cold, ff_hot, 10 samples each | model | model_sndr |
+| SNDR near Nyquist, two samples at typical | 56 dB | 60.17 dB | tt | model | model_sndr |
 | Model against transistors, largest code difference on eight DC inputs | 1 LSB | 0 LSB (trim code 31 in both) | tt | model and extracted | model_check |
+| Model against transistors at ff_hot, where the hold leakage moves codes | 1 LSB | 1 LSB (176 against 175 at -0.64 V; trim code 31 in both) | ff_hot | model and extracted | model_check |
 | Controller bench around the model, failed checks | 0 | 0 of 13971 | | model | logic_bench |
 | Unknown outputs after reset, RTL and gate netlist in Icarus | 0 | 0 | | model (RTL) and gate netlist | logic_reset |
 | Setup slack, slow and fast Liberty, 5 % derate | 0 ns | 171.2 ns | slow, fast | extracted (routed controller) | flow |
 | Hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.176 ns | slow, fast | extracted (routed controller) | flow |
 | Routing violations | 0 | 0 | | extracted (routed controller) | flow |
-| Comparator DRC, LVS | 0 errors, match | 0 errors, 192 devices and 13 ports match | | drawn | comparator.toml |
-| Comparator area (reported) | | 1702 um2 | | drawn | comparator.toml |
+| Comparator DRC, LVS | 0 errors, match | 0 errors, 211 devices and 13 ports match | | drawn | comparator.toml |
+| Comparator area (reported) | | 1460 um2 | | drawn | comparator.toml |
 
-The SNDR is lowest at ff_hot, where the comparator input pair's gate current (2.7 nA from a plate at 0.93 V and 0.37 nA near 0.49 V in the model_dac_step run of ff_hot sample 8, extracted comparator) compresses the codes near full scale and brings the SFDR down to 70.5 dB in the worst sample. At tt and ss_cold the worst samples give 60.07 and 60.22 dB. `make sndr` records every run and a ramp on the worst run of each corner (model SNDR and linearity record): the worst DNL is 0.68 LSB and the worst INL 0.57 LSB, both at ff_hot, with no missing code. The picture below is the spectrum of that worst run.
+The comparator energy at tt missed its stretch target of 250 fJ by 39 fJ (289 fJ, against 242 fJ before the early reset). The schematic reads 215 fJ, so the drawn wiring of the larger core adds 74 fJ (comparator layout record). The limit of 500 fJ holds at every corner, by 19 fJ at ff_hot.
+
+The SNDR is lowest at ff_hot, in sample 10 (59.80 dB, SFDR 72.1 dB). The comparator now draws little from a held plate: the model_dac_step run of that sample measures 0.35 nA from a plate at 0.93 V and 0.27 nA near 0.49 V with the comparator deciding, against 2.7 nA and 0.37 nA before its early reset. At tt and ss_cold the worst samples give 59.95 and 60.09 dB. The model SNDR and linearity record, from `make sndr`, holds every run and a ramp on the worst run of each corner. The picture below is the spectrum of that worst run.
 
 ![Model output spectrum, worst run](doc/img/model_spectrum.png)
 
-The planted faults were each caught: the latch clock phase slip by decision_time, the missing row of 16 units in the P array's MSB group by the two-sample SNDR row (45.1 dB), the trim search with the conversion's sense by the controller bench (12448 failed checks), and the trim row slip in the drawing by LVS. The project's own layout rule check found no LU.b and no wide-metal spacing violation on the drawn comparator. The crossings of the passives with the transistors and of supply with temperature were run outside CI, with every row met (corner crossings record). The blocks other than the comparator are not drawn.
+The planted faults were each caught: the latch clock phase slip by decision_time, the missing row of 16 units in the P array's MSB group by the two-sample SNDR row (44.8 dB), the trim search with the conversion's sense by the controller bench (12448 failed checks), the trim row slip in the drawing by LVS, and the missing tie strip of the int row by the project's own rule check (LU.b). The own check found no LU.b and no wide-metal spacing violation on the drawn comparator. The crossings of the passives with the transistors and of supply with temperature were run outside CI with the repaired comparator, with every row met (corner crossings record). The blocks other than the comparator are not drawn.
 
-The whole CI run took 39 minutes 55 seconds of wall time and 277 minutes of CPU time (16,593 s user, 56 s system) on 8 cores. The converter's sign-off runs its benches in the order of the specification's rows. Its 60 cal_offset runs fill the first 18 minutes, then the eight-point runs, the power bench (about 12 minutes) and the 30 model_sndr runs share the cores, and the run ends on model_check and the two calibration-level eight-point runs (about 7 minutes each), then the planted faults (about 1.5 minutes). The comparator's own sign-off runs beside it on one core. The margin to 40 minutes is small. The runs before this one took 41 to 42 minutes, and the design failures record lists what was changed (design failure 4.7).
+The whole CI run took 56 minutes 22 seconds of wall time and 392 minutes of CPU time (23,412 s user, 98 s system) on 8 cores, above the 40 minutes that the project keeps to. The same work at the commit before (9f9533d, whose only failure was the DAC-step run of design failure 4.10) took 44 minutes 48 seconds and 308 minutes of CPU time, so the machine ran about a quarter slower in the later run. The converter's sign-off starts its runs in the order of the specification's rows: the 62 cal_offset runs fill the first 13 to 16 minutes, then the comparator benches, the eight-point runs, the power bench and the 30 model_sndr runs share the cores, and the run ends on model_check and the two calibration-level eight-point runs, then the planted faults (about 3.5 minutes). The four block sign-offs run one after another on one core beside it. Design failure 4.11 gives what took the time and what was done about it.
 
 ## 7. Use
 
@@ -136,7 +139,7 @@ Two commands serve most work:
 
 ```
 make typ     # calibrate and convert eight DC inputs at tt, on transistors
-make test    # unit tests, layout rule checks, then both sign-off runs (the CI test)
+make test    # unit tests, layout rule checks, then the five sign-off runs (the CI test)
 ```
 
 The other targets are listed in the following table.
@@ -148,9 +151,11 @@ The other targets are listed in the following table.
 | layout | draws the comparator with its trim array into build/layout/comparator.gds |
 | extract | signoff's DRC, LVS and extraction of the drawn comparator, and its extracted netlist |
 | rules | the project's own LU.b and wide-metal spacing checks on the drawn comparator |
+| layout-record | prints the centroid of each matched pair of the drawn comparator and the extracted capacitance of each mirrored pair of nets, for the comparator layout record |
 | layout-image | redraws doc/img/comparator_layout.png |
 | drift | 20 samples calibrated at -40 C and measured at 125 C with their codes held |
 | drift-warm | the same samples calibrated at 27 C and measured at 72 C |
+| drift-hold | repeats only the held-code runs of `make drift`, keeping its cold and fresh hot calibrations in DRIFT_DIR |
 | model-check | model_check at tt: the dc_codes transistor run and the model on the same eight inputs (about 10 minutes on one core) |
 | sndr | model_sndr at every corner with 10 mismatch samples each, then a ramp on the worst run of each corner, into the model SNDR and linearity record and doc/img/model_*.png (about 8 minutes on 7 cores) |
 | datasheet | writes doc/datasheet.rst from the last sign-off runs in build/signoff, and runs both sign-offs first if there are none |
