@@ -367,7 +367,8 @@ project's eight-point rows start before its short ones, and the DAC-step run
 holds for fewer periods at a shorter step (design failure 4.10), which left
 the work unchanged. That run took 56 minutes 22 seconds and 392 minutes of
 CPU time: each cal_offset run took 135 s on the same deck, so the machine
-ran about a quarter slower.
+ran about a quarter slower. The run at b88cfba, with documents changed only,
+took 61 minutes 7 seconds and 428 minutes, at 148 s a cal_offset run.
 
 A looser reltol was tried on cal_offset and rejected: 3e-4 cut a quarter of
 the time points but moved the residual by 35 uV, and 1e-3 moved it by

@@ -131,7 +131,7 @@ The SNDR is lowest at ff_hot, in sample 10 (59.80 dB, SFDR 72.1 dB). The compara
 
 The planted faults were each caught: the latch clock phase slip by decision_time, the missing row of 16 units in the P array's MSB group by the two-sample SNDR row (44.8 dB), the trim search with the conversion's sense by the controller bench (12448 failed checks), the trim row slip in the drawing by LVS, and the missing tie strip of the int row by the project's own rule check (LU.b). The own check found no LU.b and no wide-metal spacing violation on the drawn comparator. The crossings of the passives with the transistors and of supply with temperature were run outside CI with the repaired comparator, with every row met (corner crossings record). The blocks other than the comparator are not drawn.
 
-The whole CI run took 56 minutes 22 seconds of wall time and 392 minutes of CPU time (23,412 s user, 98 s system) on 8 cores, above the 40 minutes that the project keeps to. The same work at the commit before (9f9533d, whose only failure was the DAC-step run of design failure 4.10) took 44 minutes 48 seconds and 308 minutes of CPU time, so the machine ran about a quarter slower in the later run. The converter's sign-off starts its runs in the order of the specification's rows: the 62 cal_offset runs fill the first 13 to 16 minutes, then the comparator benches, the eight-point runs, the power bench and the 30 model_sndr runs share the cores, and the run ends on model_check and the two calibration-level eight-point runs, then the planted faults (about 3.5 minutes). The four block sign-offs run one after another on one core beside it. Design failure 4.11 gives what took the time and what was done about it.
+The whole CI run took 56 minutes 22 seconds of wall time and 392 minutes of CPU time (23,412 s user, 98 s system) on 8 cores, above the 40 minutes that the project keeps to. The same work at the commit before (9f9533d, whose only failure was the DAC-step run of design failure 4.10) took 44 minutes 48 seconds and 308 minutes of CPU time, so the machine ran about a quarter slower in the later run. The last run, at b88cfba, which changed only documents after 12e191e, gave the same figures in 61 minutes 7 seconds and 428 minutes of CPU time (25,568 s user, 105 s system), with each cal_offset run taking 148 s. The converter's sign-off starts its runs in the order of the specification's rows: the 62 cal_offset runs fill the first 13 to 16 minutes, then the comparator benches, the eight-point runs, the power bench and the 30 model_sndr runs share the cores, and the run ends on model_check and the two calibration-level eight-point runs, then the planted faults (about 3.5 minutes). The four block sign-offs run one after another on one core beside it. Design failure 4.11 gives what took the time and what was done about it.
 
 ## 7. Use
 
