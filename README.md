@@ -123,7 +123,7 @@ Every figure below comes from the whole CI run (`.ci/run`, which runs `make test
 | Comparator DRC, LVS | 0 errors, match | 0 errors, 211 devices and 13 ports match | | drawn | comparator.toml |
 | Comparator area (reported) | | 1460 um2 | | drawn | comparator.toml |
 
-The comparator energy at tt missed its stretch target of 250 fJ by 39 fJ (289 fJ, against 242 fJ before the early reset). The schematic reads 215 fJ, so the drawn wiring of the larger core adds 74 fJ (comparator layout record). The limit of 500 fJ holds at every corner, by 19 fJ at ff_hot.
+The comparator energy at tt missed its stretch target of 250 fJ by 39 fJ (289 fJ, against 242 fJ before the early reset). The schematic reads 215 fJ, so the drawn wiring of the larger core adds 74 fJ (comparator layout record). The limit of 500 fJ holds at every corner, by 19 fJ at ff_hot. The missed stretch figure stands in signoff/pending.
 
 The SNDR is lowest at ff_hot, in sample 10 (59.80 dB, SFDR 72.1 dB). The comparator now draws little from a held plate: the model_dac_step run of that sample measures 0.35 nA from a plate at 0.93 V and 0.27 nA near 0.49 V with the comparator deciding, against 2.7 nA and 0.37 nA before its early reset. At tt and ss_cold the worst samples give 59.95 and 60.09 dB. The model SNDR and linearity record, from `make sndr` at e1bac62 (the same 30 SNDR figures as the CI run), holds every run and a ramp on the worst run of each corner: the worst DNL is 0.40 LSB (ff_hot) and the worst INL 0.39 LSB (tt), with no missing code. The picture below is the spectrum of the worst run.
 
